@@ -1,0 +1,30 @@
+# humgate build and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAIN_RUN := build/signoff/humgate.sim.gate_cycle/spec/gate_cycle/tt_027C_1v80/run.log
+
+.PHONY: all gate_cycle test pytest signoff clean
+
+all: gate_cycle
+
+# run the whole column through four gates at the typical corner and print its reads
+gate_cycle:
+	signoff sim signoff/humgate.toml gate_cycle --corner tt_027C_1v80
+	@grep '^gate_cycle:' $(MAIN_RUN) | sed 's/^gate_cycle: //'
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# sign off every configuration; only SIGNOFF PASS on the last line is signed off
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+clean:
+	rm -rf build

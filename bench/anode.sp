@@ -1,0 +1,43 @@
+humgate anode arming
+* One gate with no photon: every pixel's time to 10% of vex, and the margin from the
+* detector output falling to the opening clock at the same pixel.
+
+.include spice/humgate.spice
+.include bench/column_fixture.spice
+
+vtrigger trigger_source 0 pulse(0 {vdd} 1n 100p 100p 20n 1u)
+vdark photon_dark 0 0
+rphoton0 photon0 photon_dark 1
+rphoton1 photon1 photon_dark 1
+rphoton2 photon2 photon_dark 1
+rphoton3 photon3 photon_dark 1
+rphoton4 photon4 photon_dark 1
+rphoton5 photon5 photon_dark 1
+rphoton6 photon6 photon_dark 1
+rphoton7 photon7 photon_dark 1
+
+.save v(vdd) v(cathode) v(trigger) v(anode0) v(anode1) v(anode2) v(anode3) v(anode4) v(anode5) v(anode6) v(anode7)
++ v(xdut.xcore.xpix0.det) v(xdut.xcore.xpix1.det) v(xdut.xcore.xpix2.det) v(xdut.xcore.xpix3.det)
++ v(xdut.xcore.xpix4.det) v(xdut.xcore.xpix5.det) v(xdut.xcore.xpix6.det) v(xdut.xcore.xpix7.det)
++ v(xdut.xcore.clk_open0) v(xdut.xcore.clk_open1) v(xdut.xcore.clk_open2) v(xdut.xcore.clk_open3)
++ v(xdut.xcore.clk_open4) v(xdut.xcore.clk_open5) v(xdut.xcore.clk_open6) v(xdut.xcore.clk_open7)
+.tran 10p 6n 0 20p
+
+.control
+run
+let supply = v(vdd)[0]
+let half = supply/2
+let armed_level = 0.1*v(cathode)[0]
+meas tran trigger_at when v(trigger)=$&half rise=1
+foreach pixel 0 1 2 3 4 5 6 7
+  meas tran armed_at{$pixel} when v(anode{$pixel})=$&armed_level fall=1
+  meas tran det_low_at{$pixel} when v(xdut.xcore.xpix{$pixel}.det)=$&half fall=1
+  meas tran open_at{$pixel} when v(xdut.xcore.clk_open{$pixel})=$&half rise=1
+  let armed = (armed_at{$pixel} - trigger_at)*1e9
+  let margin = (open_at{$pixel} - det_low_at{$pixel})*1e9
+  echo "armed_ns = $&armed"
+  echo "det_low_margin_ns = $&margin"
+end
+.endc
+
+.end

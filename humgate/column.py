@@ -1,0 +1,213 @@
+"""Whole-column transient runs for the command benches"""
+
+import os
+
+from . import measure
+from .ngspice import Session, SimulationError, user_init_lines
+
+PIXELS = range(8)
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP_CELL = os.path.join(ROOT, "spice", "humgate.spice")
+FIXTURE = os.path.join(ROOT, "bench", "column_fixture.spice")
+FRONTEND = os.path.join(ROOT, "spice", "pixel_frontend.spice")
+
+TRIGGER_DELAY = 1e-9
+PHOTON_RISE = 5e-12
+PHOTON_WIDTH = 20e-12
+READ_AFTER_TRIGGER = 5.5e-9
+
+
+def probes(pixel):
+    """Nets of one pixel that the benches read."""
+    return {
+        "anode": f"v(anode{pixel})",
+        "det": f"v(xdut.xcore.xpix{pixel}.det)",
+        "open": f"v(xdut.xcore.clk_open{pixel})",
+        "close": f"v(xdut.xcore.clk_close{pixel})",
+        "bias": f"v(xdut.xcore.bias{pixel})",
+        "q_open": f"v(q_open{pixel})",
+        "q_close": f"v(q_close{pixel})",
+    }
+
+
+def top_cell_text():
+    """The top cell without its includes, so the leaf netlists come from the sign-off run."""
+    with open(TOP_CELL) as handle:
+        return "".join(line for line in handle if not line.lower().startswith(".include"))
+
+
+class Column:
+    """A column with eight SPADs, gated by a train of triggers and lit by scheduled photons."""
+
+    def __init__(self, workdir, header, netlist, gates=1, gate_period=40e-9, trigger_high=20e-9,
+                 replicas=False):
+        self.workdir = workdir
+        self.gates = gates
+        self.gate_period = gate_period
+        self.trigger_high = trigger_high
+        self.deck = os.path.join(workdir, "column.sp")
+        self._write(header, netlist, replicas)
+        self.session = Session(os.path.join(workdir, "ngspice.log"), user_init_lines())
+        self.session.load(self.deck)
+        self.supply = None
+        self.temperature = None
+        self.waves = {}
+
+    def trigger_time(self, gate):
+        return TRIGGER_DELAY + gate * self.gate_period
+
+    def _photon_source(self, pixel):
+        points = ["0 0"]
+        for gate in range(self.gates):
+            name = f"photon{pixel}_{gate}"
+            amplitude = f"lit{pixel}_{gate}"
+            points.append(f"{{{name}}} 0")
+            points.append(f"{{{name}+{PHOTON_RISE:g}}} {{{amplitude}}}")
+            points.append(f"{{{name}+{PHOTON_WIDTH:g}}} {{{amplitude}}}")
+            points.append(f"{{{name}+{PHOTON_WIDTH + PHOTON_RISE:g}}} 0")
+        return f"vphoton{pixel} photon{pixel} 0 pwl({' '.join(points)})"
+
+    def _write(self, header, netlist, replicas):
+        lines = ["humgate column run", f".include {header}", f".include {netlist}", top_cell_text(),
+                 f".include {FIXTURE}", ""]
+
+        lines.append(f"vtrigger trigger_source 0 pulse(0 {{vdd}} {TRIGGER_DELAY:g} 100p 100p "
+                     f"{self.trigger_high:g} {self.gate_period:g})")
+        for pixel in PIXELS:
+            for gate in range(self.gates):
+                # park unlit photons mid-gate, clear of every edge
+                lines.append(f".param photon{pixel}_{gate}={self.trigger_time(gate) + 10e-9:g} "
+                             f"lit{pixel}_{gate}=0")
+            lines.append(self._photon_source(pixel))
+
+        saved = ["v(trigger)", "i(vsupply)"] + [probe for pixel in PIXELS for probe in probes(pixel).values()]
+        if replicas:
+            lines += self._replicas()
+            saved += ["v(lift_anode)", "v(threshold_anode)", "v(threshold_det)"]
+
+        lines += [".save " + " ".join(saved), ".end", ""]
+        with open(self.deck, "w") as handle:
+            handle.write("\n".join(lines))
+
+    @staticmethod
+    def _replicas():
+        # sustained avalanche with the bias switch held on, and a frontend whose anode is swept
+        return [
+            "xlift_frontend lift_anode vdd vdd lift_det vdd 0 pixel_frontend",
+            "xlift_spad lift_anode cathode lift_photon spad",
+            "vlift_photon lift_photon 0 1",
+            "xthreshold_frontend threshold_anode vdd 0 threshold_det vdd 0 pixel_frontend",
+            "vthreshold threshold_anode 0 0",
+        ]
+
+    def schedule(self, photons):
+        """Light pixels: photons maps (pixel, gate) to an absolute time; every other pair stays dark."""
+        values = {}
+        for pixel in PIXELS:
+            for gate in range(self.gates):
+                when = photons.get((pixel, gate))
+                values[f"photon{pixel}_{gate}"] = when if when is not None else self.trigger_time(gate) + 10e-9
+                values[f"lit{pixel}_{gate}"] = 1 if when is not None else 0
+        self.alter(**values)
+
+    def alter(self, **values):
+        """Change parameters; the reset that this needs restores the deck's temperature, so set it again."""
+        self.session.alter(**values)
+        if self.temperature is not None:
+            self.session.set_temperature(self.temperature)
+
+    def set_code(self, code):
+        self.alter(code=code)
+
+    def set_conditions(self, supply, temperature):
+        """Supply and temperature for the next run; the mismatch sample is kept."""
+        self.supply = supply
+        self.temperature = temperature
+        self.alter(vdd=supply)
+
+    def run(self, gates=None):
+        """Transient over the first gates; the step may grow to 50 ps between edges."""
+        gates = self.gates if gates is None else gates
+        stop = (gates - 1) * self.gate_period + TRIGGER_DELAY + READ_AFTER_TRIGGER + 0.5e-9
+        self.session.checked(f"tran 10p {stop:g} 0 50p")
+        self.waves = {"time": self.session.vector("time")}
+
+    def wave(self, name):
+        if name not in self.waves:
+            self.waves[name] = self.session.vector(name)
+        return self.waves[name]
+
+    def edge(self, name, direction="rise", after=0.0, level=None):
+        level = self.supply / 2 if level is None else level
+        return measure.crossing(self.wave("time"), self.wave(name), level, direction, after)
+
+    def level(self, name, instant):
+        return measure.logic_level(measure.value_at(self.wave("time"), self.wave(name), instant), self.supply)
+
+    def clock_edges(self, gate=0):
+        """Rising clock edges at every pixel's flip-flops in one gate."""
+        start = self.trigger_edge(gate)
+        opening = [self.edge(probes(pixel)["open"], after=start) for pixel in PIXELS]
+        closing = [self.edge(probes(pixel)["close"], after=start) for pixel in PIXELS]
+        return opening, closing
+
+    def trigger_edge(self, gate=0):
+        return self.edge("v(trigger)", after=self.trigger_time(gate) - 0.5e-9)
+
+    def detector_delays(self, photons, gate=0):
+        """Photon to detector output at the flip-flops, per pixel, from a run with those photons."""
+        return [self.edge(probes(pixel)["det"], after=photons[(pixel, gate)]) - photons[(pixel, gate)]
+                for pixel in PIXELS]
+
+    def reads(self, gate):
+        """Flip-flop pair of every pixel, read before the next gate opens."""
+        instant = self.trigger_time(gate) + READ_AFTER_TRIGGER
+        return [(self.level(probes(pixel)["q_open"], instant), self.level(probes(pixel)["q_close"], instant))
+                for pixel in PIXELS]
+
+    def lift_margin(self):
+        """Sustained-avalanche anode less the skewed inverter's threshold, from operating points of the replicas."""
+        def detector_high(anode):
+            self.session.checked(f"alter vthreshold dc={anode:.6f}")
+            self.session.checked("op")
+            return self.session.vector("v(threshold_det)")[0] > self.supply / 2
+
+        low, high = 0.0, 0.8 * self.supply
+        if detector_high(low) or not detector_high(high):
+            raise measure.MeasurementError("the skewed inverter does not switch between 0 V and 80% of supply")
+        while high - low > 0.5e-3:
+            middle = (low + high) / 2
+            low, high = (low, middle) if detector_high(middle) else (middle, high)
+        threshold = (low + high) / 2
+        lift = self.session.vector("v(lift_anode)")[0]
+        return lift - threshold, lift, threshold
+
+    def close(self):
+        self.session.close()
+
+
+def corner_from_environment():
+    """The sign-off corner of a command bench run."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "supply": float(os.environ["SIGNOFF_VDD"]),
+            "temperature": float(os.environ["SIGNOFF_TEMP"]),
+            "vex": float(os.environ["SIGNOFF_VEX"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "workdir": os.environ["SIGNOFF_DIR"],
+        }
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing} is not set") from None
+
+
+def report(name, value):
+    """Print a figure the way signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def fail(message):
+    print(f"error: {message}", flush=True)
+    raise SystemExit(1)
+

@@ -1,0 +1,39 @@
+* humgate detector column
+
+* The leaf blocks come from their own files, which a bench includes beside this one.
+
+.subckt humgate vdd vss trigger iref trim0 trim1 trim2 trim3 trim4
++ anode0 anode1 anode2 anode3 anode4 anode5 anode6 anode7
++ q_open0 q_open1 q_open2 q_open3 q_open4 q_open5 q_open6 q_open7
++ q_close0 q_close1 q_close2 q_close3 q_close4 q_close5 q_close6 q_close7
+
+* gating and timing blocks
+xbias trigger_bias win_close_bias quench_b_core bias_core vdd vss bias_driver
+xlead trigger_lead iref win_open vdd vss lead_delay
+xwin win_open win_close nbias pbias vdd vss window_delay
+xtrim iref trim0 trim1 trim2 trim3 trim4 nbias pbias vdd vss trim_bias
+
+xcore win_open_core win_close_core quench_b_core bias_core
++ anode0 anode1 anode2 anode3 anode4 anode5 anode6 anode7
++ q_open0 q_open1 q_open2 q_open3 q_open4 q_open5 q_open6 q_open7
++ q_close0 q_close1 q_close2 q_close3 q_close4 q_close5 q_close6 q_close7
++ vdd vss column_core
+
+* estimated wire loads, met2 at 0.2 fF/um and 0.1 ohm/um
+* trigger pin to the driver and the lead line, 40 um each
+rtrig_bias trigger trigger_bias 4
+ctrig_bias trigger_bias vss 8f
+rtrig_lead trigger trigger_lead 4
+ctrig_lead trigger_lead vss 8f
+
+* window edges to the tree roots, 60 um each and equal, so both edges see the same wire
+rwin_open win_open win_open_core 6
+cwin_open win_open_core vss 12f
+rwin_close win_close win_close_core 6
+cwin_close win_close_core vss 12f
+
+* closing edge to the bias driver, 40 um
+rclose_bias win_close win_close_bias 4
+cclose_bias win_close_bias vss 8f
+
+.ends humgate
