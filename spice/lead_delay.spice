@@ -1,0 +1,37 @@
+* Lead delay
+
+.subckt lead_delay trigger iref win_open vdd vss
+
+* The lead is one ramp, a MIM node precharged while the trigger is low and discharged by
+* a 5 uA mirror leg of the reference. The leg current is steered, never switched off. It
+* flows through the ramp until the ramp is read and through the dump path after that, so
+* the leg drain moves by under 0.2 V and the shared iref node is not kicked. A switched
+* leg left iref disturbed for tens of ns and opened the next gate 170 ps early.
+
+* precharge the ramp
+* one small gate on the trigger pin
+xprecharge ramp trigger vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* sets 2.45 ns at tt with the 5 uA leg and the reader gate
+xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+
+* mirror the reference, 40 unit fingers as in trim_bias
+xleg tail iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+
+* steer the leg current
+xsteer_ramp ramp running tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsteer_dump vdd done tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* read the ramp
+* The pull-down closes the loop once the ramp is read, which sharpens the edge. It must
+* stay much weaker than the precharge so the low-trigger state is the only DC solution.
+xdone_n done ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdone_p done ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlatch ramp done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* buffer onto win_open
+xrunning_n running done vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrunning_p running done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xopen_n win_open running vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xopen_p win_open running vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends lead_delay

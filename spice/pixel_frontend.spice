@@ -1,0 +1,46 @@
+* Pixel front end
+
+.subckt pixel_frontend anode quench_b bias det vdd vss
+
+* quench switch
+* 1 um holds the anode at vdd and keeps the quench_b load near 1 fF
+xquench anode quench_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias path
+* The resistor sets both the arming time constant and the lift, so it
+* dominates the path. 2 x 18.7 um keeps its mismatch near 2%.
+xbiasres anode tail sky130_fd_pr__res_generic_po w=2 l=18.7
+* LVT with wide fingers for the lowest on-resistance per gate charge, about
+* 14 fF at the bias pin
+xbias tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2
++ ad=1.305 as=2.61 pd=9.58 ps=19.16
+
+* skewed inverter
+* Wide LVT pull-down for a threshold near 0.54 V at ff 1.98 V, below the
+* 0.67 V lift there
+xsensen sense anode vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+* The pull-up is a small PMOS switch with 16 kohm of poly below it. With the
+* anode at the threshold the PMOS limits the current, which holds the threshold
+* down at ss, and with the anode armed the resistor limits it, which keeps the
+* rise of sense fast at ss 1.62 V 0 C.
+xsensep pullup anode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsenseres pullup sense vss sky130_fd_pr__res_high_po w=0.35 l=16
+
+* detector output
+* Strong PMOS for the photon edge into both flip-flops, small NMOS so that
+* det falls early as sense rises
+xdetn det sense vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
++ ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdetp det sense vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
++ ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* anode wire and bias resistor body
+* Poly over field at 0.106 fF/um2, body and heads, half at each end
+canode anode vss 5f
+cresanode anode vss 2.1f
+crestail tail vss 2.1f
+
+.ends pixel_frontend

@@ -1,0 +1,66 @@
+* Transmission-gate flip-flop
+
+.subckt tg_dff d clk q vdd vss
+
+* clock buffer
+* The pin drives one inverter only (about 2.4 fF). Both latches switch on the
+* buffered pair, and the master closes two inverter delays after the pin,
+* which takes that time off the setup.
+xclk1n clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xclk1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xclk2n clki clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xclk2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* master input gate, open while clk is low
+xmin_n d clkb master vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmin_p d clki master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* master latch
+* LVT pull-downs keep the loop gain up at ss 1.62 V 0 C, where it resolves
+* a metastable state with a time constant near 70 ps
+xm1n master_b master vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2n master_fb master_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2p master_fb master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfb_n master_fb clki master vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfb_p master_fb clkb master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave input gate, open while clk is high
+xsin_n master_b clki slave vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsin_p master_b clkb slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave latch
+xs1n slave_b slave vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1p slave_b slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2n slave_fb slave_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2p slave_fb slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsfb_n slave_fb clkb slave vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsfb_p slave_fb clki slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output, apart from the slave loop
+xqn q slave vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqp q slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends tg_dff
