@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_RUN := build/signoff/humgate.sim.gate_cycle/spec/gate_cycle/tt_027C_1v80/command.log
 
-.PHONY: all gate_cycle test pytest signoff clean
+.PHONY: all gate_cycle test pytest signoff blocks clean
 
 all: gate_cycle
 
@@ -28,3 +28,7 @@ signoff:
 
 clean:
 	rm -rf build
+
+# block testbenches at every corner, as used while sizing
+blocks:
+	signoff run bench/blocks/blocks.toml --only spec
