@@ -6,9 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from humgate.column import PIXELS, Column, corner_from_environment, fail, probes, report  # noqa: E402
-from humgate.measure import MeasurementError  # noqa: E402
-from humgate.ngspice import SimulationError  # noqa: E402
+from humgate.column import PIXELS, Column, corner_from_environment, probes, report, run_bench  # noqa: E402
 
 CASES = ("none", "early", "inside", "late")
 EXPECTED = {"none": (0, 0), "early": (1, 1), "inside": (0, 1), "late": (0, 0)}
@@ -79,7 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError) as error:
-        fail(str(error))
+    run_bench(main)

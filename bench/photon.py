@@ -6,9 +6,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from humgate.column import PIXELS, Column, corner_from_environment, fail, probes, report  # noqa: E402
-from humgate.measure import MeasurementError, value_at  # noqa: E402
-from humgate.ngspice import SimulationError  # noqa: E402
+from humgate.column import PIXELS, Column, corner_from_environment, probes, report, run_bench  # noqa: E402
+from humgate.measure import value_at  # noqa: E402
 
 EARLY_INTO_WINDOW = 100e-12
 DELAY_PROBE_LEAD = 100e-12
@@ -59,7 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError) as error:
-        fail(str(error))
+    run_bench(main)

@@ -7,9 +7,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from humgate import trim  # noqa: E402
-from humgate.column import PIXELS, Column, corner_from_environment, fail, report  # noqa: E402
-from humgate.measure import MeasurementError, spread  # noqa: E402
-from humgate.ngspice import SimulationError  # noqa: E402
+from humgate.column import PIXELS, Column, corner_from_environment, report, run_bench  # noqa: E402
+from humgate.measure import spread  # noqa: E402
 
 TRIM_SUPPLY = 1.8
 TRIM_TEMPERATURE = 27.0
@@ -65,7 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError, trim.TrimError) as error:
-        fail(str(error))
+    run_bench(main)

@@ -41,13 +41,13 @@ each case stands in the current netlists and which bench prints the figure that 
        mid-window photon reached the closing flip-flop after its setup point and read 00.
      - serious
      - The delay is budgeted at 0.35 ns at most. Benches place photons against the
-       collection window measured in the same run, and the lead is taken to the collection
+       collection window measured in the same run, and the window lead is taken to the collection
        window's opening.
      - ``photon.photon_to_ff_ps`` and ``window.photon_to_ff_ps`` per pixel, row photon_read,
        and ``window.lead_ns`` (row lead).
    * - R4
      - A plain inverter and MIM lead spreads 2.9 to 1 between ss 1.62 V 0 C and ff 1.98 V
-       85 C, against the 2.2 to 1 that the lead row allows.
+       85 C, against the 2.2 to 1 that row lead allows.
      - serious
      - The MIM-loaded stages run from an untrimmed mirror leg of the reference, so their
        delay follows the MIM and the reference, with the unstarved share under a third.

@@ -211,3 +211,11 @@ def fail(message):
     print(f"error: {message}", flush=True)
     raise SystemExit(1)
 
+
+def run_bench(main):
+    """Run a bench script, turning a failed simulation or measurement into a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        fail(str(error))
+

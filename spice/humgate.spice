@@ -20,7 +20,7 @@ xcore win_open_core win_close_core quench_b_core bias_core
 + vdd vss column_core
 
 * estimated wire loads, met2 at 0.2 fF/um and 0.1 ohm/um
-* trigger pin to the driver and the lead line, 40 um each
+* trigger pin to the driver and to lead_delay, 40 um each
 rtrig_bias trigger trigger_bias 4
 ctrig_bias trigger_bias vss 8f
 rtrig_lead trigger trigger_lead 4

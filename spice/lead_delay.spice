@@ -2,7 +2,7 @@
 
 .subckt lead_delay trigger iref win_open vdd vss
 
-* The lead is one ramp, a MIM node precharged while the trigger is low and discharged by
+* The window lead is one ramp, a MIM node precharged while the trigger is low and discharged by
 * a 5 uA mirror leg of the reference. The leg current is steered, never switched off. It
 * flows through the ramp until the ramp is read and through the dump path after that, so
 * the leg drain moves by under 0.2 V and the shared iref node is not kicked. A switched

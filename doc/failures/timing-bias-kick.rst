@@ -1,5 +1,5 @@
-Bias kicks in the lead
-======================
+Bias kicks in lead_delay
+========================
 
 A lead with one N ramp and one P ramp, each fed by switched mirror legs from its own
 PMOS and NMOS diodes, spread from 2.36 ns at ff_085C_1v98 to 3.37 ns at ss_000C_1v62.
@@ -14,6 +14,6 @@ earlier than the first.
 
 The leg current is now steered and never switched off. It flows out of the ramp through
 one steering device until the ramp is read, then from the supply through the other, so
-the leg drain stays near 1 V. The lead is 2.44 to 2.58 ns at the five corners and the
+the leg drain stays near 1 V. The window lead is 2.44 to 2.58 ns at the five corners and the
 second gate differs from the first by under 1 ps. The timing_block testbench, which runs
 two gates 40 ns apart, showed both faults.

@@ -12,5 +12,5 @@ width of the device in um, so a narrow device moves more than a wide one with ma
 fingers. In weak inversion a few millivolts of difference give tens of percent of current.
 
 The unit finger is now 2/2 um. The reference diode (40 fingers), the base (16), the binary
-legs (1 to 16) and the lead leg (40) are all built from it, and the width factors then
+legs (1 to 16) and the lead_delay leg (40) are all built from it, and the width factors then
 differ by a few percent at most. The device probe runs at the five corners showed the fault.

@@ -3,7 +3,7 @@ Starved pull-up stage in the window line
 
 The first window line had one N ramp and one P ramp, so the switching points of the two
 restoring inverters would cancel. The P current source was a low-Vt PMOS of 0.5 um length
-mirrored from a 2 um diode. The same kind of mirror in the lead lost 33% of its current
+mirrored from a 2 um diode. The same kind of mirror in lead_delay lost 33% of its current
 from ff to ss while its N partner moved 11%. In the line the P stage ran out of drain
 voltage at high codes, so its delay fell only from 286 ps at code 0 to 167 ps at code 31
 against 491 ps expected, the W(code) curve bent away from A/(16 + code) + B and the fitted
