@@ -25,7 +25,8 @@ each case stands in the current netlists and which bench prints the figure that 
        linear and the resistor sets both the discharge time and the lift. The lift is solved
        at DC at each corner and must clear the inverter threshold by 100 mV.
      - ``anode.armed_ns`` (row anode_armed) and ``photon.lift_margin_mv`` at every corner.
-       See the results table in the README.
+       Met on the schematic: armed by 0.864 ns at worst (ss 85 C) and a lift margin of
+       181 mV at worst (ff 0 C).
    * - R2
      - With the inverter threshold pinned at 0.35 to 0.5 V, the LVT pull-down is in weak
        inversion at ss 0 C and the detector output falls only at 2.1 to 2.8 ns. A dark pixel
@@ -35,7 +36,9 @@ each case stands in the current netlists and which bench prints the figure that 
        stronger pull-up. The clock opening sits at 2.6 ns typical, 2.3 ns at the earliest,
        and the detector output must be low 0.3 ns before it at every corner.
      - ``anode.det_low_margin_ns`` at every corner, and the no-photon case of
-       ``gate_cycle.pixels_correct`` (rows main_typical and main_corners).
+       ``gate_cycle.pixels_correct`` (rows main_typical and main_corners). Met on the
+       schematic: the detector output is low 1.27 ns before the opening at worst (ss), and
+       32 of 32 reads are correct at every corner.
    * - R3
      - The photon-to-flip-flop delay (175 to 390 ps) was missing from the timing chain. A
        mid-window photon reached the closing flip-flop after its setup point and read 00.
@@ -44,14 +47,15 @@ each case stands in the current netlists and which bench prints the figure that 
        collection window measured in the same run, and the window lead is taken to the collection
        window's opening.
      - ``photon.photon_to_ff_ps`` and ``window.photon_to_ff_ps`` per pixel, row photon_read,
-       and ``window.lead_ns`` (row lead).
+       and ``window.lead_ns`` (row lead). Met on the schematic: 338 ps at worst (ss 0 C)
+       and 16 of 16 reads at every corner.
    * - R4
      - A plain inverter and MIM lead spreads 2.9 to 1 between ss 1.62 V 0 C and ff 1.98 V
        85 C, against the 2.2 to 1 that row lead allows.
      - serious
      - The MIM-loaded stages run from an untrimmed mirror leg of the reference, so their
        delay follows the MIM and the reference, with the unstarved share under a third.
-     - ``window.lead_ns`` at every corner (row lead).
+     - ``window.lead_ns`` at every corner (row lead). Met on the schematic: 2.36 to 2.53 ns.
    * - R5
      - With 80 ps of supply drift and 20 ps sigma, one pixel yields 97.7% and a run of 60
        fixed-seed samples passes with about 25% chance.
@@ -59,7 +63,8 @@ each case stands in the current netlists and which bench prints the figure that 
      - The width budget allows 72 ps of systematic error and holds each pixel's random
        spread after trim under 10 ps sigma at 1.62 V slow.
      - ``window.width_ps`` over 30 mismatch samples at each slow corner (row
-       window_width_mismatch). The model's yield row is not built yet.
+       window_width_mismatch). Met on the schematic: 606 to 670 ps. The model's yield row is
+       not built yet.
    * - R6
      - The CPU count left out the power bench, which at the default step takes 2000 s, and
        the model loads. The real count was 130 to 160 minutes.
@@ -73,7 +78,8 @@ each case stands in the current netlists and which bench prints the figure that 
      - minor
      - Codes chosen over process and mismatch at 27 C and 1.8 V must stay at 10 or above,
        where the step is under 14 ps.
-     - ``window.code`` at every corner and sample.
+     - ``window.code`` at every corner and sample. Codes 17 to 27 at the corners and 26 to 29
+       over the slow mismatch samples.
    * - R8
      - Noiseless ngspice scans make each pixel's read a step, so the summed scan is a
        staircase and each 50% point is known only to half a step.

@@ -31,7 +31,34 @@ make test     # the Python tests, then signoff run on every configuration in sig
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic netlists with estimated wire loads (no layout is drawn yet), in the run `signoff run signoff/humgate.toml` that `.ci/run` made on a clean clone on 2026-12-19. The worst value is taken over the five corners and, for the mismatch row, over 30 samples at each slow corner.
+
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| anode_armed | at most 1.2 ns | 0.864 ns | ss_085C_1v62 | met, schematic |
+| photon_read | at least 16 reads | 16 | every corner | met, schematic |
+| window_width | 480 to 720 ps | 601.0 to 655.6 ps | tt_027C_1v80, ss_085C_1v62 | met, schematic |
+| window_width_mismatch | 480 to 720 ps | 606.0 to 669.8 ps | ss_000C_1v62, ss_085C_1v62 sample 14 | met, schematic |
+| lead | 1.5 to 3.3 ns | 2.356 to 2.533 ns | ff_000C_1v98, ss_085C_1v62 | met, schematic |
+| skew | at most 30 ps | 0.01 ps | ss_085C_1v62 | met, schematic (symmetric trees, no mismatch) |
+| power | at most 100 uW | 42.8 uW | tt_027C_1v80 | met, schematic |
+| main_typical | 32 reads | 32 | tt_027C_1v80 | met, schematic |
+| main_corners | 32 reads | 32 | every corner | met, schematic |
+| model_agreement | at most 25 ps | not measured | | open, the model is not built |
+| trim_procedure | 480 to 720 ps | not measured | | open, the trim procedure is not built |
+| model_yield (stretch) | at least 99.7% | not measured | | open, the model is not built |
+| edge_jitter (stretch) | at most 10 ps | not measured | | open, the model is not built |
+
+The same run prints the figures that cover the design review (`doc/design_review.rst`):
+
+| Figure | Bench | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
+|---|---|---|---|---|---|---|
+| Lift margin over the skewed inverter threshold (R1), mV | photon | 254 | 223 | 301 | 181 | 280 |
+| Detector low before the clock opening, worst pixel (R2), ns | anode | 1.56 | 1.27 | 1.27 | 1.76 | 1.76 |
+| Photon to flip-flop input, worst pixel (R3), ps | photon | 227 | 338 | 264 | 215 | 179 |
+| Trim code chosen at 27 C and 1.8 V (R7) | window | 20 | 27 | 27 | 17 | 17 |
+
+Over the 60 mismatch samples at the slow corners the chosen codes are 26 to 29. The open items stand in `signoff/pending`, and `signoff run` ends in SIGNOFF OPEN until they are built.
 
 ## Ports
 
