@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_RUN := build/signoff/humgate.sim.gate_cycle/spec/gate_cycle/tt_027C_1v80/command.log
 
-.PHONY: all gate_cycle test pytest signoff blocks clean
+.PHONY: all gate_cycle test deps pytest signoff blocks clean
 
 all: gate_cycle
 
@@ -16,7 +16,11 @@ gate_cycle:
 
 test: pytest signoff
 
-pytest:
+# install the Python packages that the tests import
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # sign off every configuration; only SIGNOFF PASS on the last line is signed off

@@ -27,7 +27,7 @@ make          # the whole column through four gates at the typical corner, with 
 make test     # the Python tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is what CI runs (`.ci/run`), after it has installed the Python packages in `requirements.txt` and printed the open items of `signoff/pending`.
+`make test` installs the Python packages in `requirements.txt`, runs the tests and then `signoff run`. CI (`.ci/run`) runs `make test` too, after it has printed the open items of `signoff/pending`, and prints the wall time.
 
 ## Results
 
