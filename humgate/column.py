@@ -9,7 +9,6 @@ PIXELS = range(8)
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP_CELL = os.path.join(ROOT, "spice", "humgate.spice")
 FIXTURE = os.path.join(ROOT, "bench", "column_fixture.spice")
-FRONTEND = os.path.join(ROOT, "spice", "pixel_frontend.spice")
 
 TRIGGER_DELAY = 1e-9
 PHOTON_RISE = 5e-12
@@ -75,7 +74,7 @@ class Column:
                      f"{self.trigger_high:g} {self.gate_period:g})")
         for pixel in PIXELS:
             for gate in range(self.gates):
-                # park unlit photons mid-gate, clear of every edge
+                # park each unlit photon at a fixed time with zero amplitude
                 lines.append(f".param photon{pixel}_{gate}={self.trigger_time(gate) + 10e-9:g} "
                              f"lit{pixel}_{gate}=0")
             lines.append(self._photon_source(pixel))
