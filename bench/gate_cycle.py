@@ -6,12 +6,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from humgate.column import PIXELS, Column, corner_from_environment, probes, report, run_bench  # noqa: E402
+from humgate.column import PIXELS, Column, corner_from_environment, report, run_bench  # noqa: E402
 
 CASES = ("none", "early", "inside", "late")
 EXPECTED = {"none": (0, 0), "early": (1, 1), "inside": (0, 1), "late": (0, 0)}
 GATE_PERIOD = 40e-9
-DELAY_PROBE_LEAD = 100e-12
 LATE_AFTER_CLOSE = 300e-12
 
 
@@ -36,17 +35,7 @@ def main():
     column = Column(corner["workdir"], corner["header"], corner["netlist"], gates=5, gate_period=GATE_PERIOD)
     column.set_conditions(corner["supply"], corner["temperature"])
 
-    print("gate_cycle: dark gate for the arming and clock edges", flush=True)
-    column.run(gates=1)
-    trigger = column.trigger_edge()
-    opening, closing = column.clock_edges()
-    armed = [column.edge(probes(pixel)["anode"], "fall", after=trigger, level=0.1 * corner["vex"]) for pixel in PIXELS]
-
-    print("gate_cycle: photons just before the clock opening for the detector delay", flush=True)
-    probe = {(pixel, 0): opening[pixel] - DELAY_PROBE_LEAD for pixel in PIXELS}
-    column.schedule(probe)
-    column.run(gates=1)
-    delays = column.detector_delays(probe)
+    trigger, opening, closing, delays, armed = column.locate_window("gate_cycle", armed_level=0.1 * corner["vex"])
 
     photons = {}
     for pixel in PIXELS:

@@ -10,7 +10,6 @@ from humgate.column import PIXELS, Column, corner_from_environment, probes, repo
 from humgate.measure import value_at  # noqa: E402
 
 EARLY_INTO_WINDOW = 100e-12
-DELAY_PROBE_LEAD = 100e-12
 GATE_PERIOD = 20e-9
 TRIGGER_HIGH = 10e-9
 
@@ -21,15 +20,8 @@ def main():
                     gate_period=GATE_PERIOD, trigger_high=TRIGGER_HIGH, replicas=True)
     column.set_conditions(corner["supply"], corner["temperature"])
 
-    print("photon: dark gate for the clock edges", flush=True)
-    column.run(gates=1)
-    opening, closing = column.clock_edges()
-
-    print("photon: photons just before the clock opening for the detector delay", flush=True)
-    probe = {(pixel, 0): opening[pixel] - DELAY_PROBE_LEAD for pixel in PIXELS}
-    column.schedule(probe)
-    column.run(gates=1)
-    delays = column.detector_delays(probe)
+    window = column.locate_window("photon")
+    opening, closing, delays = window.opening, window.closing, window.delays
 
     # gate 0: 100 ps into the collection window; gate 1: mid-window
     early = {(pixel, 0): opening[pixel] - delays[pixel] + EARLY_INTO_WINDOW for pixel in PIXELS}
@@ -39,10 +31,11 @@ def main():
     column.run()
 
     count = 0
+    early_reads, middle_reads = column.reads(0), column.reads(1)
     for pixel in PIXELS:
         bias = value_at(column.wave("time"), column.wave(probes(pixel)["bias"]), early[(pixel, 0)])
         bias_on = bias > corner["supply"] / 2
-        first, second = column.reads(0)[pixel], column.reads(1)[pixel]
+        first, second = early_reads[pixel], middle_reads[pixel]
         print(f"photon: pixel {pixel} early {first[0]}{first[1]} (bias {bias:.2f} V) mid {second[0]}{second[1]}",
               flush=True)
         count += (first == (0, 1) and bias_on) + (second == (0, 1))

@@ -1,6 +1,7 @@
 """Whole-column transient runs for the command benches"""
 
 import os
+from collections import namedtuple
 
 from . import measure
 from .ngspice import Session, SimulationError, user_init_lines
@@ -14,6 +15,10 @@ TRIGGER_DELAY = 1e-9
 PHOTON_RISE = 5e-12
 PHOTON_WIDTH = 20e-12
 READ_AFTER_TRIGGER = 5.5e-9
+DELAY_PROBE_LEAD = 100e-12
+
+# Clock edges, photon-to-flip-flop delays and arming times of every pixel in gate 0
+Window = namedtuple("Window", "trigger opening closing delays armed")
 
 
 def probes(pixel):
@@ -157,6 +162,22 @@ class Column:
         """Photon to detector output at the flip-flops, per pixel, from a run with those photons."""
         return [self.edge(probes(pixel)["det"], after=photons[(pixel, gate)]) - photons[(pixel, gate)]
                 for pixel in PIXELS]
+
+    def locate_window(self, label, armed_level=None):
+        """Clock edges from a dark gate, then each pixel's detector delay from a photon just before its opening."""
+        print(f"{label}: dark gate for the clock edges", flush=True)
+        self.run(gates=1)
+        trigger = self.trigger_edge()
+        opening, closing = self.clock_edges()
+        armed = None
+        if armed_level is not None:
+            armed = [self.edge(probes(pixel)["anode"], "fall", after=trigger, level=armed_level) for pixel in PIXELS]
+
+        print(f"{label}: photons just before the clock opening for the detector delay", flush=True)
+        probe = {(pixel, 0): opening[pixel] - DELAY_PROBE_LEAD for pixel in PIXELS}
+        self.schedule(probe)
+        self.run(gates=1)
+        return Window(trigger, opening, closing, self.detector_delays(probe), armed)
 
     def reads(self, gate):
         """Flip-flop pair of every pixel, read before the next gate opens."""
