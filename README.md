@@ -109,4 +109,4 @@ Every row of the specification is judged by `signoff run signoff/humgate.toml` a
 
 The collection window is the range of photon times that read 01. Its edges sit one photon-to-flip-flop delay ahead of the clock edges at each pixel, so the benches measure the clock edges and that delay in the same run, and place photons against the collection window.
 
-In the run behind the results table, the spec check of the sign-off took 185 s of wall time on 8 cores, and `make test` as a whole 187 s. The longest single runs are the gate-cycle benches, about 30 s at the typical corner.
+In the run behind the results table, the spec check of the sign-off took 250 s of wall time on 8 cores, and `make test` as a whole 252 s (187 s in an earlier run of the same netlists, with the same figures). The longest single runs are the gate-cycle benches, about 30 s at the typical corner.
