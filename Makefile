@@ -5,12 +5,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_RUN := build/signoff/humgate.sim.gate_cycle/spec/gate_cycle/tt_027C_1v80/command.log
 
-.PHONY: all gate_cycle test deps pytest signoff blocks clean
+.PHONY: all gate_cycle test deps pytest signoff blocks clean layout
 
 all: gate_cycle
 
 # run the whole column through four gates at the typical corner and print its reads
-gate_cycle:
+gate_cycle: layout
 	signoff sim signoff/humgate.toml gate_cycle --corner tt_027C_1v80
 	@grep '^gate_cycle:' $(MAIN_RUN) | sed 's/^gate_cycle: //'
 
@@ -24,7 +24,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # sign off every configuration; only SIGNOFF PASS on the last line is signed off
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
@@ -36,3 +36,13 @@ clean:
 # block testbenches at every corner, as used while sizing
 blocks:
 	signoff run bench/blocks/blocks.toml --only spec
+
+# draw the column core in Magic and check that it wrote its GDS
+layout:
+	rm -f build/layout/column_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column_core.tcl < /dev/null
+	test -f build/layout/column_core.gds
+
+# picture of the drawn core for the datasheet, from the GDS that make layout writes
+doc/column_core_layout.png: layout
+	$(PYTHON_EXE) tools/render_layout.py build/layout/column_core.gds $@ --size 800

@@ -8,16 +8,22 @@
 + q_close0 q_close1 q_close2 q_close3 q_close4 q_close5 q_close6 q_close7
 
 * gating and timing blocks
-xbias trigger_bias win_close_bias quench_b_core bias_core vdd vss bias_driver
-xlead trigger_lead iref win_open vdd vss lead_delay
-xwin win_open win_close nbias pbias vdd vss window_delay
-xtrim iref trim0 trim1 trim2 trim3 trim4 nbias pbias vdd vss trim_bias
+xbias trigger_bias win_close_bias quench_b_core bias_core vdd vss_timing bias_driver
+xlead trigger_lead iref win_open vdd vss_timing lead_delay
+xwin win_open win_close nbias pbias vdd vss_timing window_delay
+xtrim iref trim0 trim1 trim2 trim3 trim4 nbias pbias vdd vss_timing trim_bias
 
 xcore win_open_core win_close_core quench_b_core bias_core
 + anode0 anode1 anode2 anode3 anode4 anode5 anode6 anode7
 + q_open0 q_open1 q_open2 q_open3 q_open4 q_open5 q_open6 q_open7
 + q_close0 q_close1 q_close2 q_close3 q_close4 q_close5 q_close6 q_close7
-+ vdd vss column_core
++ vdd vss_core column_core
+
+* ground returns, each on its own strap to the pin
+* The core's strap carries the avalanche current, up to 11 mA with all eight pixels
+* firing, so the timing blocks return on a strap of their own and share only the pin.
+rground_core vss_core vss 0.1
+rground_timing vss_timing vss 0.5
 
 * estimated wire loads, met2 at 0.2 fF/um and 0.1 ohm/um
 * trigger pin to the driver and to lead_delay, 40 um each

@@ -11,8 +11,10 @@
 * precharge the ramp
 * one small gate on the trigger pin
 xprecharge ramp trigger vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* sets 2.45 ns at tt with the 5 uA leg and the reader gate
-xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* The MIM returns to vdd, the rail that the reader's PMOS switches against, so a
+* step on vss during the ramp does not move the crossing. It sets 2.3 ns at tt
+* together with the reader gate.
+xramp_cap vdd ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * mirror the reference, 40 unit fingers as in trim_bias
 xleg tail iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
@@ -22,9 +24,12 @@ xsteer_ramp ramp running tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 xsteer_dump vdd done tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * read the ramp
-* The pull-down closes the loop once the ramp is read, which sharpens the edge. It must
-* stay much weaker than the precharge so the low-trigger state is the only DC solution.
-xdone_n done ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The reader NMOS is 1 um long so that its pull-down, which grows with the supply,
+* stays weak beside the PMOS. At 0.3 um the lead rose 1.5 ns per volt at slow NMOS.
+* The pull-down below closes the loop once the ramp is read, which sharpens the edge.
+* It must stay much weaker than the precharge so the low-trigger state is the only DC
+* solution.
+xdone_n done ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdone_p done ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlatch ramp done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -28,11 +28,4 @@ xclose2n q_close q_close_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xclose2p q_close q_close_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* local wires, about 0.12 fF/um of metal
-cdet det vss 2f
-cclk_open clk_open vss 1f
-cclk_close clk_close vss 1f
-cq_open_int q_open_int vss 0.5f
-cq_close_int q_close_int vss 0.5f
-
 .ends pixel

@@ -9,8 +9,10 @@ xquench anode quench_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 * bias path
 * The resistor sets both the arming time constant and the lift, so it
-* dominates the path. 2 x 18.7 um keeps its mismatch near 2%.
-xbiasres anode tail sky130_fd_pr__res_generic_po w=2 l=18.7
+* dominates the path. 2 x 25 um, about 600 ohm, holds the lift 100 mV over the
+* detector threshold at slow NMOS, 0 C and 1.98 V with low poly resistance and
+* all eight pixels pulling the vex supply through its 10 ohm.
+xbiasres anode tail sky130_fd_pr__res_generic_po w=2 l=25
 * LVT with wide fingers for the lowest on-resistance per gate charge, about
 * 14 fF at the bias pin
 xbias tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2
@@ -24,10 +26,11 @@ xsensen sense anode vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2
 * The pull-up is a small PMOS switch with 16 kohm of poly below it. With the
 * anode at the threshold the PMOS limits the current, which holds the threshold
 * down at ss, and with the anode armed the resistor limits it, which keeps the
-* rise of sense fast at ss 1.62 V 0 C.
+* rise of sense fast at ss 1.62 V 0 C. A 1 um PMOS took 75 mV off the threshold
+* but let the LVT pull-down's leakage hold det high until 4 ns at ss 85 C.
 xsensep pullup anode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsenseres pullup sense vss sky130_fd_pr__res_high_po w=0.35 l=16
+xsenseres pullup sense vss sky130_fd_pr__res_high_po_0p35 l=16
 
 * detector output
 * Strong PMOS for the photon edge into both flip-flops, small NMOS so that
@@ -36,11 +39,5 @@ xdetn det sense vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
 + ad=0.174 as=0.174 pd=1.78 ps=1.78
 xdetp det sense vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* anode wire and bias resistor body
-* Poly over field at 0.106 fF/um2, body and heads, half at each end
-canode anode vss 5f
-cresanode anode vss 2.1f
-crestail tail vss 2.1f
 
 .ends pixel_frontend

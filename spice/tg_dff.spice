@@ -22,20 +22,20 @@ xmin_p d clki master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * master latch
-* LVT pull-downs keep the loop gain up at ss 1.62 V 0 C, where it resolves
-* a metastable state with a time constant near 70 ps
-xm1n master_b master vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1p master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* Twice the slave's widths. The fixed loads on the loop (input gate, slave gate,
+* wire) then weigh less, and a metastable state resolves about twice as fast.
+xm1n master_b master vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2n master_fb master_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2p master_fb master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfb_n master_fb clki master vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfb_p master_fb clkb master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2n master_fb master_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2p master_fb master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmfb_n master_fb clki master vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmfb_p master_fb clkb master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slave input gate, open while clk is high
 xsin_n master_b clki slave vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
