@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_RUN := build/signoff/humgate.sim.gate_cycle/spec/gate_cycle/tt_027C_1v80/command.log
 
-.PHONY: all gate_cycle test deps pytest signoff blocks clean layout
+.PHONY: all gate_cycle test deps pytest signoff blocks crossed clean layout
 
 all: gate_cycle
 
@@ -32,6 +32,10 @@ signoff: layout
 
 clean:
 	rm -rf build
+
+# the column benches and block testbenches at the crossed corners, outside CI
+crossed: layout
+	signoff run bench/crossed/crossed.toml
 
 # block testbenches at every corner, as used while sizing
 blocks:

@@ -17,8 +17,8 @@ rphoton6 photon6 photon_dark 1
 rphoton7 photon7 photon_dark 1
 
 .save v(vdd) v(cathode) v(trigger) v(anode0) v(anode1) v(anode2) v(anode3) v(anode4) v(anode5) v(anode6) v(anode7)
-+ v(xdut.xcore.xpix0.det) v(xdut.xcore.xpix1.det) v(xdut.xcore.xpix2.det) v(xdut.xcore.xpix3.det)
-+ v(xdut.xcore.xpix4.det) v(xdut.xcore.xpix5.det) v(xdut.xcore.xpix6.det) v(xdut.xcore.xpix7.det)
++ v(xdut.xcore.xpix0_det) v(xdut.xcore.xpix1_det) v(xdut.xcore.xpix2_det) v(xdut.xcore.xpix3_det)
++ v(xdut.xcore.xpix4_det) v(xdut.xcore.xpix5_det) v(xdut.xcore.xpix6_det) v(xdut.xcore.xpix7_det)
 + v(xdut.xcore.clk_open0) v(xdut.xcore.clk_open1) v(xdut.xcore.clk_open2) v(xdut.xcore.clk_open3)
 + v(xdut.xcore.clk_open4) v(xdut.xcore.clk_open5) v(xdut.xcore.clk_open6) v(xdut.xcore.clk_open7)
 .tran 10p 6n 0 20p
@@ -31,7 +31,7 @@ let armed_level = 0.1*v(cathode)[0]
 meas tran trigger_at when v(trigger)=$&half rise=1
 foreach pixel 0 1 2 3 4 5 6 7
   meas tran armed_at{$pixel} when v(anode{$pixel})=$&armed_level fall=1
-  meas tran det_low_at{$pixel} when v(xdut.xcore.xpix{$pixel}.det)=$&half fall=1
+  meas tran det_low_at{$pixel} when v(xdut.xcore.xpix{$pixel}_det)=$&half fall=1
   meas tran open_at{$pixel} when v(xdut.xcore.clk_open{$pixel})=$&half rise=1
   let armed = (armed_at{$pixel} - trigger_at)*1e9
   let margin = (open_at{$pixel} - det_low_at{$pixel})*1e9

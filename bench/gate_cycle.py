@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from humgate.column import PIXELS, Column, corner_from_environment, report, run_bench  # noqa: E402
+from humgate.column import PIXELS, Column, corner_from_environment, probes, report, run_bench  # noqa: E402
 
 CASES = ("none", "early", "inside", "late")
 EXPECTED = {"none": (0, 0), "early": (1, 1), "inside": (0, 1), "late": (0, 0)}
@@ -33,7 +33,8 @@ def photon_times(armed, opening, closing, delays):
 def main():
     corner = corner_from_environment()
     column = Column(corner["workdir"], corner["header"], corner["netlist"], gates=5, gate_period=GATE_PERIOD)
-    column.set_conditions(corner["supply"], corner["temperature"])
+    code, _, _ = column.trim("gate_cycle", corner["supply"], corner["temperature"])
+    report("code", code)
 
     trigger, opening, closing, delays, armed = column.locate_window("gate_cycle", armed_level=0.1 * corner["vex"])
 
@@ -62,7 +63,37 @@ def main():
                  for case in CASES]
         print(f"gate_cycle: {pixel:5d}  " + "  ".join(f"{cell:>7}" for cell in cells), flush=True)
     report("pixels_correct", correct)
+
+    half, settled = clock_to_pin(column)
+    report("clock_to_pin_ps", half * 1e12)
+    report("clock_to_pin_settled_ps", settled * 1e12)
     column.close()
+
+
+def clock_to_pin(column):
+    """Worst delay from a clock edge at the flip-flops to its output pin, at 50% and at 10 or 90%.
+
+    Every output that changes between two gates is timed from its own clock edge at its pixel.
+    """
+    worst_half, worst_settled = 0.0, 0.0
+    supply = column.supply
+    for gate in range(1, 5):
+        start = column.trigger_edge(gate)
+        before, after = column.reads(gate - 1), column.reads(gate)
+        for pixel in PIXELS:
+            for side, clock in ((0, "open"), (1, "close")):
+                if before[pixel][side] == after[pixel][side]:
+                    continue
+                pin = probes(pixel)["q_open" if side == 0 else "q_close"]
+                direction = "rise" if after[pixel][side] else "fall"
+                edge = column.edge(probes(pixel)[clock], after=start)
+                half = column.edge(pin, direction, after=edge) - edge
+                level = 0.9 * supply if direction == "rise" else 0.1 * supply
+                settled = column.edge(pin, direction, after=edge, level=level) - edge
+                worst_half, worst_settled = max(worst_half, half), max(worst_settled, settled)
+    if worst_settled == 0:
+        raise ValueError("no output changed between gates, so no clock-to-pin delay was timed")
+    return worst_half, worst_settled
 
 
 if __name__ == "__main__":

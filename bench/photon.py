@@ -7,18 +7,76 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from humgate.column import PIXELS, Column, corner_from_environment, probes, report, run_bench  # noqa: E402
-from humgate.measure import value_at  # noqa: E402
+from humgate.measure import MeasurementError, crossing, value_at  # noqa: E402
+from humgate.metastability import fit_resolution  # noqa: E402
 
 EARLY_INTO_WINDOW = 100e-12
 GATE_PERIOD = 20e-9
 TRIGGER_HIGH = 10e-9
+CAPTURE_BRACKET = 30e-12
+CAPTURE_SEARCHES = 4
+FIT_DISTANCES = (0.1e-12, 0.15e-12, 0.25e-12, 0.4e-12, 0.7e-12, 1.2e-12, 2e-12, 3.5e-12)
+RESOLVE_AFTER_CLOSE = 1.5e-9
+
+
+def photon_run(column, window, offsets, stop):
+    """Light each pixel at its offset from its own expected capture point, and time its q_close pin.
+
+    Returns, per pixel, whether the photon was captured and the clock-to-pin delay of a rising pin.
+    """
+    photons = {(pixel, 0): window.closing[pixel] - window.delays[pixel] + offsets[pixel] for pixel in PIXELS}
+    column.schedule(photons)
+    column.run(stop=stop)
+    time = column.wave("time")
+    results = []
+    for pixel in PIXELS:
+        pin = column.wave(probes(pixel)["q_close"])
+        clock = column.edge(probes(pixel)["close"], after=window.trigger)
+        captured = pin[-1] > column.supply / 2
+        delay = crossing(time, pin, column.supply / 2, "rise", after=clock) - clock if captured else None
+        results.append((captured, delay))
+    return results
+
+
+def capture_sweep(column, window):
+    """Find the closing flip-flop's capture point, then time photons at set distances before it.
+
+    The eight pixels share one search, since their flip-flops are drawn alike: each run spreads
+    them across the bracket that is left, which narrows it ninefold. The last run places pixel k
+    at the k-th of FIT_DISTANCES before capture. Returns (distance, delay) pairs of every pixel.
+    """
+    stop = max(window.closing) + RESOLVE_AFTER_CLOSE
+    low, high = -CAPTURE_BRACKET, CAPTURE_BRACKET
+    for search in range(CAPTURE_SEARCHES):
+        offsets = [low + (pixel + 1) * (high - low) / (len(PIXELS) + 1) for pixel in PIXELS]
+        captured = [offset for offset, (hit, _) in zip(offsets, photon_run(column, window, offsets, stop)) if hit]
+        missed = [offset for offset in offsets if offset not in captured]
+        low, high = max(captured, default=low), min(missed, default=high)
+        if low > high:
+            # the pixels' own capture points differ by more than the bracket left
+            low, high = high, low
+            print(f"photon: capture point between {low * 1e12:+.3f} and {high * 1e12:+.3f} ps, "
+                  "the pixels differ by that much", flush=True)
+            break
+        print(f"photon: capture point between {low * 1e12:+.3f} and {high * 1e12:+.3f} ps", flush=True)
+
+    capture = (low + high) / 2
+    offsets = [capture - distance for distance in FIT_DISTANCES]
+    points = []
+    for pixel, (hit, delay) in enumerate(photon_run(column, window, offsets, stop)):
+        if not hit:
+            raise MeasurementError(f"pixel {pixel} missed a photon {FIT_DISTANCES[pixel] * 1e12:g} ps before capture")
+        points.append((FIT_DISTANCES[pixel], delay))
+    return points
 
 
 def main():
     corner = corner_from_environment()
     column = Column(corner["workdir"], corner["header"], corner["netlist"], gates=2,
-                    gate_period=GATE_PERIOD, trigger_high=TRIGGER_HIGH, replicas=True)
-    column.set_conditions(corner["supply"], corner["temperature"])
+                    gate_period=GATE_PERIOD, trigger_high=TRIGGER_HIGH, replicas=True,
+                    close_starts_low=True)
+    code, _, _ = column.trim("photon", corner["supply"], corner["temperature"])
+    report("code", code)
 
     window = column.locate_window("photon")
     opening, closing, delays = window.opening, window.closing, window.delays
@@ -47,6 +105,14 @@ def main():
     report("lift_mv", lift * 1e3)
     report("threshold_mv", threshold * 1e3)
     report("lift_margin_mv", margin * 1e3)
+
+    # photons onto the closing capture point for the resolution time constant
+    points = capture_sweep(column, window)
+    for distance, delay in points:
+        print(f"photon: {distance * 1e12:.2f} ps before capture, {delay * 1e12:.0f} ps from clock to pin", flush=True)
+    tau, delay_at_1ps = fit_resolution(points)
+    report("resolution_tau_ps", tau * 1e12)
+    report("clock_to_pin_at_1ps_ps", delay_at_1ps * 1e12)
     column.close()
 
 

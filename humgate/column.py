@@ -3,32 +3,35 @@
 import os
 from collections import namedtuple
 
-from . import measure
+from . import measure, trim
 from .ngspice import Session, SimulationError, user_init_lines
 
 PIXELS = range(8)
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP_CELL = os.path.join(ROOT, "spice", "humgate.spice")
 FIXTURE = os.path.join(ROOT, "bench", "column_fixture.spice")
+FRONTEND = os.path.join(ROOT, "spice", "pixel_frontend.spice")
 
 TRIGGER_DELAY = 1e-9
 PHOTON_RISE = 5e-12
 PHOTON_WIDTH = 20e-12
 READ_AFTER_TRIGGER = 5.5e-9
 DELAY_PROBE_LEAD = 100e-12
+TRIM_SUPPLY = 1.8
+TRIM_TEMPERATURE = 27.0
 
 # Clock edges, photon-to-flip-flop delays and arming times of every pixel in gate 0
 Window = namedtuple("Window", "trigger opening closing delays armed")
 
 
-def probes(pixel):
-    """Nets of one pixel that the benches read."""
+def probes(pixel, extracted=True):
+    """Nets of one pixel that the benches read, named as in the extracted core or in its schematic."""
     return {
         "anode": f"v(anode{pixel})",
-        "det": f"v(xdut.xcore.xpix{pixel}.det)",
+        "det": f"v(xdut.xcore.xpix{pixel}_det)" if extracted else f"v(xdut.xcore.xpix{pixel}.det)",
         "open": f"v(xdut.xcore.clk_open{pixel})",
         "close": f"v(xdut.xcore.clk_close{pixel})",
-        "bias": f"v(xdut.xcore.bias{pixel})",
+        "bias": "v(xdut.bias_core)",
         "q_open": f"v(q_open{pixel})",
         "q_close": f"v(q_close{pixel})",
     }
@@ -44,13 +47,16 @@ class Column:
     """A column with eight SPADs, gated by a train of triggers and lit by scheduled photons."""
 
     def __init__(self, workdir, header, netlist, gates=1, gate_period=40e-9, trigger_high=20e-9,
-                 replicas=False):
+                 replicas=False, close_starts_low=False):
         self.workdir = workdir
         self.gates = gates
         self.gate_period = gate_period
         self.trigger_high = trigger_high
         self.deck = os.path.join(workdir, "column.sp")
-        self._write(header, netlist, replicas)
+        with open(netlist) as handle:
+            text = handle.read().lower()
+        self.extracted = ".subckt pixel " not in text
+        self._write(header, netlist, replicas, close_starts_low)
         self.session = Session(os.path.join(workdir, "ngspice.log"), user_init_lines())
         self.session.load(self.deck)
         self.supply = None
@@ -71,7 +77,7 @@ class Column:
             points.append(f"{{{name}+{PHOTON_WIDTH + PHOTON_RISE:g}}} 0")
         return f"vphoton{pixel} photon{pixel} 0 pwl({' '.join(points)})"
 
-    def _write(self, header, netlist, replicas):
+    def _write(self, header, netlist, replicas, close_starts_low):
         lines = ["humgate column run", f".include {header}", f".include {netlist}", top_cell_text(),
                  f".include {FIXTURE}", ""]
 
@@ -84,10 +90,21 @@ class Column:
                              f"lit{pixel}_{gate}=0")
             lines.append(self._photon_source(pixel))
 
-        saved = ["v(trigger)", "i(vsupply)"] + [probe for pixel in PIXELS for probe in probes(pixel).values()]
+        saved = ["v(trigger)", "i(vsupply)"] + [probe for pixel in PIXELS
+                                               for probe in probes(pixel, self.extracted).values()]
         if replicas:
+            # An extracted core is flat, so the replicas take the front end's schematic,
+            # which is all that a DC solve of the lift needs.
+            if self.extracted:
+                lines.append(f".include {FRONTEND}")
             lines += self._replicas()
             saved += ["v(lift_anode)", "v(threshold_anode)", "v(threshold_det)"]
+
+        if close_starts_low:
+            # The slave latch holds whatever the operating point left in it, so start every
+            # closing flip-flop at 0 and let a captured photon show as a rising output.
+            slave = "xpix{}_xff_close_slave" if self.extracted else "xpix{}.xff_close.slave"
+            lines += [f".ic v(xdut.xcore.{slave.format(pixel)})=1.6" for pixel in PIXELS]
 
         lines += [".save " + " ".join(saved), ".end", ""]
         with open(self.deck, "w") as handle:
@@ -95,11 +112,17 @@ class Column:
 
     @staticmethod
     def _replicas():
-        # sustained avalanche with the bias switch held on, and a frontend whose anode is swept
-        return [
-            "xlift_frontend lift_anode vdd vdd lift_det vdd 0 pixel_frontend",
-            "xlift_spad lift_anode cathode lift_photon spad",
-            "vlift_photon lift_photon 0 1",
+        # Eight sustained avalanches with the bias switches held on share a vex source with the
+        # fixture's 10 ohm, as when every pixel fires early, and a ninth frontend has its anode
+        # swept. The replicas have a source of their own, so the column's vex stays undisturbed.
+        lines = ["vlift_photon lift_photon 0 1",
+                 "vlift_excess lift_cathode_source 0 {vex}",
+                 "rlift_excess lift_cathode_source lift_cathode 10"]
+        for pixel in PIXELS:
+            anode = "lift_anode" if pixel == 0 else f"lift_anode{pixel}"
+            lines += [f"xlift_frontend{pixel} {anode} vdd vdd lift_det{pixel} vdd 0 pixel_frontend",
+                      f"xlift_spad{pixel} {anode} lift_cathode lift_photon spad"]
+        return lines + [
             "xthreshold_frontend threshold_anode vdd 0 threshold_det vdd 0 pixel_frontend",
             "vthreshold threshold_anode 0 0",
         ]
@@ -129,10 +152,11 @@ class Column:
         self.temperature = temperature
         self.alter(vdd=supply)
 
-    def run(self, gates=None):
-        """Transient over the first gates; a 20 ps step limit keeps edge times within 1 ps of a 5 ps limit."""
+    def run(self, gates=None, stop=None):
+        """Transient over the first gates, or to stop; a 20 ps step limit keeps edge times within 1 ps of a 5 ps limit."""
         gates = self.gates if gates is None else gates
-        stop = (gates - 1) * self.gate_period + TRIGGER_DELAY + READ_AFTER_TRIGGER + 0.5e-9
+        if stop is None:
+            stop = (gates - 1) * self.gate_period + TRIGGER_DELAY + READ_AFTER_TRIGGER + 0.5e-9
         self.session.checked(f"tran 10p {stop:g} 0 20p")
         self.waves = {"time": self.session.vector("time")}
 
@@ -160,8 +184,36 @@ class Column:
 
     def detector_delays(self, photons, gate=0):
         """Photon to detector output at the flip-flops, per pixel, from a run with those photons."""
-        return [self.edge(probes(pixel)["det"], after=photons[(pixel, gate)]) - photons[(pixel, gate)]
+        return [self.edge(probes(pixel, self.extracted)["det"], after=photons[(pixel, gate)]) - photons[(pixel, gate)]
                 for pixel in PIXELS]
+
+    def window_width(self, code):
+        """Mean clock-edge difference over the pixels in one dark gate at a code."""
+        self.set_code(code)
+        self.run(gates=1)
+        opening, closing = self.clock_edges()
+        width = sum(close - open_ for open_, close in zip(opening, closing)) / len(opening)
+        return width, opening, closing
+
+    def trim(self, label, supply, temperature):
+        """Trim at 27 C and 1.8 V in this run's process and sample, then return to the corner.
+
+        Returns the code, every width measured and the clock edges at the chosen code.
+        """
+        print(f"{label}: trim search at {TRIM_SUPPLY} V and {TRIM_TEMPERATURE:g} C", flush=True)
+        self.set_conditions(TRIM_SUPPLY, TRIM_TEMPERATURE)
+        edges = {}
+
+        def width_at(code):
+            width, *edges[code] = self.window_width(code)
+            print(f"{label}: code {code} gives {width * 1e12:.1f} ps", flush=True)
+            return width * 1e12
+
+        code, widths = trim.search(width_at)
+        print(f"{label}: code {code} at {supply} V and {temperature:g} C", flush=True)
+        self.set_conditions(supply, temperature)
+        self.set_code(code)
+        return code, widths, edges[code]
 
     def locate_window(self, label, armed_level=None):
         """Clock edges from a dark gate, then each pixel's detector delay from a photon just before its opening."""

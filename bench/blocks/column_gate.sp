@@ -60,8 +60,7 @@ cq_close7 q_close7 vss 20f
 
 .control
 save vdd trigger win_open win_close i(vtrigger_meter) i(vopen_meter) i(vclose_meter)
-+ xcore.bias0 xcore.bias1 xcore.bias2 xcore.bias3 xcore.bias4 xcore.bias5 xcore.bias6 xcore.bias7
-+ xcore.quench_b0 xcore.quench_b1 xcore.quench_b2 xcore.quench_b3 xcore.quench_b4 xcore.quench_b5 xcore.quench_b6 xcore.quench_b7
++ bias quench_b
 + xcore.clk_open0 xcore.clk_open1 xcore.clk_open2 xcore.clk_open3 xcore.clk_open4 xcore.clk_open5 xcore.clk_open6 xcore.clk_open7
 + xcore.clk_close0 xcore.clk_close1 xcore.clk_close2 xcore.clk_close3 xcore.clk_close4 xcore.clk_close5 xcore.clk_close6 xcore.clk_close7
 echo column_gate: transient of one gate
@@ -85,15 +84,15 @@ meas tran t_close when v(win_close)=$half rise=1
 
 * find the edges at every pixel
 foreach k 0 1 2 3 4 5 6 7
-  meas tran quench_$k when v(xcore.quench_b$k)=$half rise=1
-  meas tran quench_off_$k when v(xcore.quench_b$k)=$ninety rise=1
-  meas tran bias10_$k when v(xcore.bias$k)=$tenth rise=1
-  meas tran bias50_$k when v(xcore.bias$k)=$half rise=1
-  meas tran bias_off_$k when v(xcore.bias$k)=$half fall=1
+  meas tran quench_$k when v(quench_b)=$half rise=1
+  meas tran quench_off_$k when v(quench_b)=$ninety rise=1
+  meas tran bias10_$k when v(bias)=$tenth rise=1
+  meas tran bias50_$k when v(bias)=$half rise=1
+  meas tran bias_off_$k when v(bias)=$half fall=1
   meas tran open_$k when v(xcore.clk_open$k)=$half rise=1
   meas tran close_$k when v(xcore.clk_close$k)=$half rise=1
 end
-meas tran requench when v(xcore.quench_b7)=$half fall=1
+meas tran requench when v(quench_b)=$half fall=1
 meas tran open_fall trig v(xcore.clk_open7) val=$ninety fall=1 targ v(xcore.clk_open7) val=$tenth fall=1
 meas tran close_fall trig v(xcore.clk_close7) val=$ninety fall=1 targ v(xcore.clk_close7) val=$tenth fall=1
 meas tran open_rise trig v(xcore.clk_open7) val=$tenth rise=1 targ v(xcore.clk_open7) val=$ninety rise=1
