@@ -14,8 +14,10 @@ EARLY_INTO_WINDOW = 100e-12
 GATE_PERIOD = 20e-9
 TRIGGER_HIGH = 10e-9
 CAPTURE_BRACKET = 30e-12
-CAPTURE_SEARCHES = 4
-FIT_DISTANCES = (0.1e-12, 0.15e-12, 0.25e-12, 0.4e-12, 0.7e-12, 1.2e-12, 2e-12, 3.5e-12)
+CAPTURE_SEARCHES = 2
+CAPTURE_HALVINGS = 6
+CAPTURE_MARGIN = 0.5e-12
+FIT_DISTANCES = (0.3e-12, 0.5e-12, 0.8e-12, 1.3e-12, 2e-12, 3.5e-12, 6e-12, 10e-12)
 RESOLVE_AFTER_CLOSE = 1.5e-9
 
 
@@ -39,34 +41,47 @@ def photon_run(column, window, offsets, stop):
 
 
 def capture_sweep(column, window):
-    """Find the closing flip-flop's capture point, then time photons at set distances before it.
+    """Find each closing flip-flop's capture point, then time photons at set distances before it.
 
-    The eight pixels share one search, since their flip-flops are drawn alike: each run spreads
-    them across the bracket that is left, which narrows it ninefold. The last run places pixel k
-    at the k-th of FIT_DISTANCES before capture. Returns (distance, delay) pairs of every pixel.
+    The pixels first share a search, since their flip-flops are drawn alike: each run spreads
+    them across the bracket that is left, which narrows it ninefold. Each pixel then halves a
+    bracket of its own, because the detector delays that place the photons differ by tenths of
+    a picosecond. The last run places pixel k at the k-th of FIT_DISTANCES before its capture
+    point. Returns (distance, delay) pairs of every pixel.
     """
     stop = max(window.closing) + RESOLVE_AFTER_CLOSE
     low, high = -CAPTURE_BRACKET, CAPTURE_BRACKET
     for search in range(CAPTURE_SEARCHES):
         offsets = [low + (pixel + 1) * (high - low) / (len(PIXELS) + 1) for pixel in PIXELS]
-        captured = [offset for offset, (hit, _) in zip(offsets, photon_run(column, window, offsets, stop)) if hit]
-        missed = [offset for offset in offsets if offset not in captured]
+        results = photon_run(column, window, offsets, stop)
+        captured = [offset for offset, (hit, _) in zip(offsets, results) if hit]
+        missed = [offset for offset, (hit, _) in zip(offsets, results) if not hit]
         low, high = max(captured, default=low), min(missed, default=high)
         if low > high:
-            # the pixels' own capture points differ by more than the bracket left
             low, high = high, low
-            print(f"photon: capture point between {low * 1e12:+.3f} and {high * 1e12:+.3f} ps, "
-                  "the pixels differ by that much", flush=True)
-            break
-        print(f"photon: capture point between {low * 1e12:+.3f} and {high * 1e12:+.3f} ps", flush=True)
+        print(f"photon: capture points between {low * 1e12:+.3f} and {high * 1e12:+.3f} ps", flush=True)
 
-    capture = (low + high) / 2
-    offsets = [capture - distance for distance in FIT_DISTANCES]
+    lows, highs = [low - CAPTURE_MARGIN] * len(PIXELS), [high + CAPTURE_MARGIN] * len(PIXELS)
+    for halving in range(CAPTURE_HALVINGS):
+        offsets = [(lows[pixel] + highs[pixel]) / 2 for pixel in PIXELS]
+        for pixel, (hit, _) in enumerate(photon_run(column, window, offsets, stop)):
+            if hit:
+                lows[pixel] = offsets[pixel]
+            else:
+                highs[pixel] = offsets[pixel]
+    print("photon: capture points at " + " ".join(f"{(low + high) / 2 * 1e12:+.3f}" for low, high in zip(lows, highs))
+          + f" ps, each within {(highs[0] - lows[0]) / 2 * 1e12:.3f} ps", flush=True)
+
+    # A photon within a few tenths of a picosecond can land either way, since the transient's
+    # own timing error is of that order, so a missed photon is reported and left out.
+    offsets = [(lows[pixel] + highs[pixel]) / 2 - FIT_DISTANCES[pixel] for pixel in PIXELS]
     points = []
     for pixel, (hit, delay) in enumerate(photon_run(column, window, offsets, stop)):
-        if not hit:
-            raise MeasurementError(f"pixel {pixel} missed a photon {FIT_DISTANCES[pixel] * 1e12:g} ps before capture")
-        points.append((FIT_DISTANCES[pixel], delay))
+        if hit:
+            points.append((FIT_DISTANCES[pixel], delay))
+        else:
+            print(f"photon: pixel {pixel} missed its photon {FIT_DISTANCES[pixel] * 1e12:g} ps before capture, "
+                  "left out of the fit", flush=True)
     return points
 
 

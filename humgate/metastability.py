@@ -4,7 +4,7 @@ import math
 
 from .measure import MeasurementError
 
-LEAST_POINTS = 3
+LEAST_POINTS = 4
 
 
 def fit_resolution(points):

@@ -34,7 +34,7 @@ def test_order_of_points_does_not_matter():
 
 def test_too_few_points_fail():
     with pytest.raises(MeasurementError):
-        fit_resolution(resolving(50e-12, 300e-12, DISTANCES[:2]))
+        fit_resolution(resolving(50e-12, 300e-12, DISTANCES[:3]))
 
 
 def test_no_points_fail():
