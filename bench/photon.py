@@ -47,13 +47,16 @@ def capture_sweep(column, window):
     them across the bracket that is left, which narrows it ninefold. Each pixel then halves a
     bracket of its own, because the detector delays that place the photons differ by tenths of
     a picosecond. The last run places pixel k at the k-th of FIT_DISTANCES before its capture
-    point. Returns (distance, delay) pairs of every pixel.
+    point. Returns the (distance, delay) pairs of the last run, and the slowest clock-to-pin
+    delay of any captured photon in the sweep.
     """
     stop = max(window.closing) + RESOLVE_AFTER_CLOSE
+    slowest = 0.0
     low, high = -CAPTURE_BRACKET, CAPTURE_BRACKET
     for search in range(CAPTURE_SEARCHES):
         offsets = [low + (pixel + 1) * (high - low) / (len(PIXELS) + 1) for pixel in PIXELS]
         results = photon_run(column, window, offsets, stop)
+        slowest = max([slowest] + [delay for hit, delay in results if hit])
         captured = [offset for offset, (hit, _) in zip(offsets, results) if hit]
         missed = [offset for offset, (hit, _) in zip(offsets, results) if not hit]
         low, high = max(captured, default=low), min(missed, default=high)
@@ -64,8 +67,9 @@ def capture_sweep(column, window):
     lows, highs = [low - CAPTURE_MARGIN] * len(PIXELS), [high + CAPTURE_MARGIN] * len(PIXELS)
     for halving in range(CAPTURE_HALVINGS):
         offsets = [(lows[pixel] + highs[pixel]) / 2 for pixel in PIXELS]
-        for pixel, (hit, _) in enumerate(photon_run(column, window, offsets, stop)):
+        for pixel, (hit, delay) in enumerate(photon_run(column, window, offsets, stop)):
             if hit:
+                slowest = max(slowest, delay)
                 lows[pixel] = offsets[pixel]
             else:
                 highs[pixel] = offsets[pixel]
@@ -78,11 +82,12 @@ def capture_sweep(column, window):
     points = []
     for pixel, (hit, delay) in enumerate(photon_run(column, window, offsets, stop)):
         if hit:
+            slowest = max(slowest, delay)
             points.append((FIT_DISTANCES[pixel], delay))
         else:
             print(f"photon: pixel {pixel} missed its photon {FIT_DISTANCES[pixel] * 1e12:g} ps before capture, "
                   "left out of the fit", flush=True)
-    return points
+    return points, slowest
 
 
 def main():
@@ -122,12 +127,13 @@ def main():
     report("lift_margin_mv", margin * 1e3)
 
     # photons onto the closing capture point for the resolution time constant
-    points = capture_sweep(column, window)
+    points, slowest = capture_sweep(column, window)
     for distance, delay in points:
         print(f"photon: {distance * 1e12:.2f} ps before capture, {delay * 1e12:.0f} ps from clock to pin", flush=True)
     tau, delay_at_1ps = fit_resolution(points)
     report("resolution_tau_ps", tau * 1e12)
     report("clock_to_pin_at_1ps_ps", delay_at_1ps * 1e12)
+    report("slowest_clock_to_pin_ps", slowest * 1e12)
     column.close()
 
 

@@ -3,8 +3,12 @@ Design review
 
 The column plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below was shown with a failing case, and the plan was
-fixed before design started. A second reading of the plan added S1. The last column says where
-each case stands in the current netlists and which bench prints the figure that covers it.
+fixed before design started. A second reading of the plan added S1. The first cut of the column
+was then reviewed on its netlists, which added F1 to F6, and run at crossed corners, which added
+C1 to C5. The last column says where each case stands and which bench prints the figure that
+covers it. Unless a row says otherwise, its figures come from ``signoff run signoff/humgate.toml``
+of 2026-12-20, with column_core simulated from its extracted layout and the timing blocks from
+their schematics, and the crossed figures from ``make crossed`` of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +29,8 @@ each case stands in the current netlists and which bench prints the figure that 
        linear and the resistor sets both the discharge time and the lift. The lift is solved
        at DC at each corner and must clear the inverter threshold by 100 mV.
      - ``anode.armed_ns`` (row anode_armed) and ``photon.lift_margin_mv`` at every corner.
-       Met on the schematic: armed by 0.864 ns at worst (ss 85 C) and a lift margin of
-       181 mV at worst (ff 0 C).
+       Met on the extracted core: armed by 1.024 ns at worst (ss 85 C), and a lift margin
+       of 224 mV at worst (ff 0 C) with eight avalanches on one vex source.
    * - R2
      - With the inverter threshold pinned at 0.35 to 0.5 V, the LVT pull-down is in weak
        inversion at ss 0 C and the detector output falls only at 2.1 to 2.8 ns. A dark pixel
@@ -37,8 +41,8 @@ each case stands in the current netlists and which bench prints the figure that 
        and the detector output must be low 0.3 ns before it at every corner.
      - ``anode.det_low_margin_ns`` at every corner, and the no-photon case of
        ``gate_cycle.pixels_correct`` (rows main_typical and main_corners). Met on the
-       schematic: the detector output is low 1.27 ns before the opening at worst (ss), and
-       32 of 32 reads are correct at every corner.
+       extracted core: the detector output is low 0.63 ns before the opening at worst (ss
+       85 C), and 32 of 32 reads are correct at every corner.
    * - R3
      - The photon-to-flip-flop delay (175 to 390 ps) was missing from the timing chain. A
        mid-window photon reached the closing flip-flop after its setup point and read 00.
@@ -47,7 +51,7 @@ each case stands in the current netlists and which bench prints the figure that 
        collection window measured in the same run, and the window lead is taken to the collection
        window's opening.
      - ``photon.photon_to_ff_ps`` and ``window.photon_to_ff_ps`` per pixel, row photon_read,
-       and ``window.lead_ns`` (row lead). Met on the schematic: 338 ps at worst (ss 0 C)
+       and ``window.lead_ns`` (row lead). Met on the extracted core: 336 ps at worst (ss 0 C)
        and 16 of 16 reads at every corner.
    * - R4
      - A plain inverter and MIM lead spreads 2.9 to 1 between ss 1.62 V 0 C and ff 1.98 V
@@ -55,7 +59,8 @@ each case stands in the current netlists and which bench prints the figure that 
      - serious
      - The MIM-loaded stages run from an untrimmed mirror leg of the reference, so their
        delay follows the MIM and the reference, with the unstarved share under a third.
-     - ``window.lead_ns`` at every corner (row lead). Met on the schematic: 2.36 to 2.53 ns.
+     - ``window.lead_ns`` at every corner (row lead). Met on the extracted core: 2.19 to
+       2.48 ns, and 2.07 to 2.70 ns at the crossed corners (C1, C2).
    * - R5
      - With 80 ps of supply drift and 20 ps sigma, one pixel yields 97.7% and a run of 60
        fixed-seed samples passes with about 25% chance.
@@ -63,8 +68,8 @@ each case stands in the current netlists and which bench prints the figure that 
      - The width budget allows 72 ps of systematic error and holds each pixel's random
        spread after trim under 10 ps sigma at 1.62 V slow.
      - ``window.width_ps`` over 30 mismatch samples at each slow corner (row
-       window_width_mismatch). Met on the schematic: 606 to 670 ps. The model's yield row is
-       not built yet.
+       window_width_mismatch). Met on the extracted core: 610 to 677 ps. The model's yield
+       row is not built yet.
    * - R6
      - The CPU count left out the power bench, which at the default step takes 2000 s, and
        the model loads. The real count was 130 to 160 minutes.
@@ -78,8 +83,9 @@ each case stands in the current netlists and which bench prints the figure that 
      - minor
      - Codes chosen over process and mismatch at 27 C and 1.8 V must stay at 10 or above,
        where the step is under 14 ps.
-     - ``window.code`` at every corner and sample. Codes 17 to 27 at the corners and 26 to 29
-       over the slow mismatch samples.
+     - ``window.code`` at every corner and sample. Codes 16 to 26 at the corners and 25 to 28
+       over the slow mismatch samples. The extracted trees had pushed the slow samples to
+       code 31, the end of the range, so the window line's sinks were widened by 5%.
    * - R8
      - Noiseless ngspice scans make each pixel's read a step, so the summed scan is a
        staircase and each 50% point is known only to half a step.
@@ -98,3 +104,105 @@ each case stands in the current netlists and which bench prints the figure that 
        and for the truncation check. Known-answer scans with plateaus of 0.3 and 0.6 and a
        nonzero baseline go with the procedure.
      - Not built yet. The rule stands with the procedure's entry in ``signoff/pending``.
+   * - F1
+     - The outputs were stated valid 0.3 ns after the closing edge. At ss 0 C with 20 fF on
+       each pin they cross 50% 359 to 387 ps after the clock and reach 10% or 90% after 447
+       to 473 ps, since the flip-flop alone takes 179 to 217 ps.
+     - minor
+     - The valid time is stated from the trigger, with its basis (README, Ports). The drawn
+       flip-flop's wiring, about 4.5 fF on the slave and 7 fF on each clock phase, slowed the
+       path further, to 694 ps at 50% and 775 ps at 90% at ss 0 C.
+     - ``gate_cycle.clock_to_pin_ps`` and ``gate_cycle.clock_to_pin_settled_ps`` at every
+       corner, the worst output that changes between two gates.
+   * - F2
+     - The lead ramp slews 0.21 V/ns where it is read, about 4.8 ps per mV of vdd against
+       vss. With 1 ohm and 1 nH in each supply lead, all eight pixels firing early move
+       every opening by 67 ps. The ramp MIM returned to vss while its reader switches
+       against vdd.
+     - serious
+     - The ramp MIM now returns to vdd, and the core and the timing blocks return on
+       separate ground straps to the pin. Aim: under 30 ps. Not met: 35 to 70 ps at the five
+       corners, because the shared pin still lifts the timing ground by about 9 mV. A ground
+       pin of the timing blocks' own is the remaining cure and changes the port list
+       (``doc/failures/timing-supply-coupling.rst``).
+     - ``supply.opening_shift_ps`` at every corner, stretch row opening_shift. Open.
+   * - F3
+     - A photon during arming holds an avalanche of 1.2 to 1.4 mA until the bias turns
+       off, 2.8 to 4.2 pC a detection and about 11 mA in vss with all eight firing. The
+       fixture's vex node dips by 66 mV, which lowers the lift.
+     - serious
+     - The charge per detection is stated in the README. The core's vss strap is 4 um of
+       metal4 from every pixel to the port. The lift solve holds eight sustained avalanches
+       on one vex source with the fixture's 10 ohm, and the bias resistor grew to 2 x 25 um
+       to hold R1 there (C3).
+     - ``supply.charge_per_detection_pc`` (2.30 to 2.70 pC) and
+       ``supply.avalanche_peak_ma`` (up to 8.6 mA) at every corner, and
+       ``photon.lift_margin_mv``, 224 mV at worst with eight avalanches.
+   * - F4
+     - The flip-flop comment gave a resolution time constant near 70 ps. A photon swept
+       toward the closing edge at ss 0 C fitted 93 to 105 ps, so a photon near the capture
+       point could leave q_close unresolved at the stated read time.
+     - minor
+     - The master latch is drawn at twice the slave's widths, and its comment no longer
+       gives a number. The README states the read time with its basis. On the extracted core the slowest photon stepped to within about
+       0.02 ps of capture reached the pin 1.43 ns after the closing clock at ss 0 C, so a read
+       6 ns after the trigger leaves 1.1 ns. The fitted time constant there is 122 ps over
+       photons 0.3 to 10 ps before capture, a coarse estimate that includes the slower
+       drawn output path and is not comparable with the review's 93 to 105 ps.
+     - ``photon.resolution_tau_ps``, ``photon.clock_to_pin_at_1ps_ps`` and
+       ``photon.slowest_clock_to_pin_ps`` at every corner.
+   * - F5
+     - The window line's sinks copy 16 um long diodes into 1 um sources, so their ratio rests
+       on threshold roll-off and barrier lowering, and the second ramp's 1 x 1 um MIM is small
+       beside the gate of the driver that reads it.
+     - minor
+     - The reasons are written beside the devices. Trim at 27 C and 1.8 V takes out the
+       process shift of both, and the drift from the trim point is what the window bench
+       measures: +55 ps from the trim point to ss 85 C 1.62 V, against +53 ps before.
+     - ``window.width_ps`` at every corner (row window_width).
+   * - F6
+     - The photon and gate-cycle benches ran at the fixture's code 16, not at the code
+       trimmed for the corner's process at 27 C and 1.8 V.
+     - minor
+     - Both benches now trim first, in the same ngspice session, and run at that code.
+     - ``photon.code`` and ``gate_cycle.code`` at every corner, equal to ``window.code``.
+   * - C1
+     - At sf, 0 C, 1.98 V with high resistance and capacitance the lead reached 3.30 ns, and
+       3.38 ns in one of ten mismatch samples. The lead rose 1.5 ns per volt of supply at sf
+       0 C, which trim does not touch.
+     - serious
+     - The lead reader's NMOS is 1 um long, so its pull-down no longer grows with the
+       supply ahead of the PMOS, and the ramp MIM is 1 x 1 um
+       (``doc/failures/timing-lead-supply.rst``).
+     - Row lead_mismatch of ``bench/crossed/crossed.toml``: 2.70 ns nominal and 2.63 to
+       2.75 ns over ten samples.
+   * - C2
+     - At sf, 0 C, 1.98 V the lead was 3.06 ns, 2.90 to 3.15 ns over ten samples.
+     - minor
+     - As C1.
+     - Rows lead and lead_mismatch of ``bench/crossed/crossed.toml``: 2.56 ns, 2.49 to
+       2.61 ns over ten samples.
+   * - C3
+     - At fs, 0 C, 1.98 V with low resistance and capacitance the lift margin was 69 mV,
+       against the 100 mV of R1. The skewed inverter's threshold is highest there and the
+       low poly resistance lowers the lift.
+     - serious
+     - The bias resistor is 2 x 25 um instead of 2 x 18.7 um
+       (``doc/failures/pixel-lift-crossed.rst``).
+     - Row lift_margin of ``bench/crossed/crossed.toml``: 110 mV with eight avalanches on one
+       vex source, the lowest of the crossings.
+   * - C4
+     - At fs, 0 C, 1.98 V the lift margin was 111 mV.
+     - minor
+     - As C3.
+     - Row lift_margin of ``bench/crossed/crossed.toml``: 154 mV.
+   * - C5
+     - At ss, 0 C, 1.62 V with low resistance and capacitance the detector fell 1.05 ns
+       before the opening, and the photon took 498 ps to the flip-flops, against the plan's
+       350 ps.
+     - minor
+     - The larger lift of C3 brings the photon delay down. The shorter lead of C1 takes some
+       of the detector's margin.
+     - Rows detector_low and photon_read of ``bench/crossed/crossed.toml``: the detector is
+       low 0.65 ns before the opening, and 16 of 16 reads are correct. The photon delay is
+       407 ps, still over the plan's 350 ps (``doc/crossed_corners.rst``).

@@ -1,0 +1,226 @@
+Crossed corners
+===============
+
+The locked corners take process, supply and temperature to their extremes together: slow
+NMOS and PMOS at 1.62 V with high resistance and capacitance, and fast at 1.98 V with low.
+The specification's ranges also allow their crossings, and ``bench/crossed/crossed.toml``
+holds eighteen of them: fast process at 85 C and 1.62 V, slow process at 0 C and 1.98 V,
+each process extreme with the opposite passives, sf and fs at both supply ends and both
+temperatures, and the two crossings where the first cut was weakest (sf at 0 C and 1.98 V
+with high passives, fs at 0 C and 1.98 V with low). Every crossing sets vex to 1.4 V. The
+configuration is not part of CI. You run it with ``make crossed``, which takes about 45
+minutes on 8 cores.
+
+It runs the column benches (anode, photon, window) on the drawn core, extracted, and the
+block testbenches of the pixel, the flip-flop and the timing blocks on their schematics, and
+holds them to the specification's rows and to the design review's margins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+   * - anode_armed
+     - ``anode.armed_ns``
+     - at most 1.2 ns
+   * - detector_low
+     - ``anode.det_low_margin_ns``
+     - at least 0.3 ns
+   * - photon_read
+     - ``photon.pixels_01``
+     - at least 16
+   * - lift_margin
+     - ``photon.lift_margin_mv``, eight avalanches on one vex source
+     - at least 100 mV
+   * - window_width
+     - ``window.width_ps``
+     - 480 to 720 ps
+   * - lead, lead_mismatch
+     - ``window.lead_ns``, and over ten mismatch samples at sf 0 C 1.98 V
+     - 1.5 to 3.3 ns
+   * - pixel_reads
+     - ``pixel_gate.reads_correct``
+     - at least 4
+   * - dff_setup
+     - ``pixel_dff.setup_ps``
+     - at most 80 ps
+   * - trimmed_width, trimmed_code
+     - ``timing_trim.width_trimmed_ps`` and ``timing_trim.code_chosen``
+     - 480 to 720 ps, codes 10 to 31
+   * - leg_headroom
+     - ``timing_block.leg_vds_min_v``
+     - at least 0.15 V
+
+Every row held at every crossing in ``make crossed`` of 2026-12-20, which ended in
+SIGNOFF PASS. The column figures of that run are below. The lead in parentheses is the range
+over the ten mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lead, ns
+     - Width, ps
+     - Code
+     - Armed, ns
+     - Detector low, ns
+     - Lift margin, mV
+     - Photon to flip-flop, ps
+     - Reads
+   * - ff_085C_1v62
+     - 2.09
+     - 583
+     - 19
+     - 0.84
+     - 0.80
+     - 376
+     - 216
+     - 16 of 16
+   * - ss_000C_1v98
+     - 2.41
+     - 609
+     - 22
+     - 0.82
+     - 1.25
+     - 168
+     - 344
+     - 16 of 16
+   * - ss_000C_1v62_rclow
+     - 2.20
+     - 609
+     - 19
+     - 0.82
+     - 0.65
+     - 181
+     - 407
+     - 16 of 16
+   * - ss_085C_1v62_rclow
+     - 2.22
+     - 633
+     - 19
+     - 0.88
+     - 0.63
+     - 259
+     - 320
+     - 16 of 16
+   * - ff_000C_1v98_rchigh
+     - 2.41
+     - 630
+     - 21
+     - 0.84
+     - 1.35
+     - 316
+     - 211
+     - 16 of 16
+   * - ff_085C_1v98_rchigh
+     - 2.41
+     - 629
+     - 21
+     - 0.92
+     - 1.22
+     - 415
+     - 195
+     - 16 of 16
+   * - fs_000C_1v62
+     - 2.07
+     - 588
+     - 19
+     - 0.83
+     - 0.68
+     - 182
+     - 346
+     - 16 of 16
+   * - fs_000C_1v98
+     - 2.21
+     - 608
+     - 19
+     - 0.79
+     - 1.19
+     - 154
+     - 327
+     - 16 of 16
+   * - fs_085C_1v62
+     - 2.07
+     - 624
+     - 19
+     - 0.90
+     - 0.58
+     - 274
+     - 286
+     - 16 of 16
+   * - fs_085C_1v98
+     - 2.24
+     - 622
+     - 19
+     - 0.87
+     - 1.05
+     - 252
+     - 274
+     - 16 of 16
+   * - sf_000C_1v62
+     - 2.41
+     - 583
+     - 22
+     - 0.82
+     - 0.85
+     - 304
+     - 273
+     - 16 of 16
+   * - sf_000C_1v98
+     - 2.56 (2.49 to 2.61)
+     - 623
+     - 22
+     - 0.78
+     - 1.44
+     - 257
+     - 247
+     - 16 of 16
+   * - sf_085C_1v62
+     - 2.34
+     - 583
+     - 22
+     - 0.88
+     - 0.82
+     - 378
+     - 240
+     - 16 of 16
+   * - sf_085C_1v98
+     - 2.50
+     - 613
+     - 22
+     - 0.86
+     - 1.31
+     - 343
+     - 223
+     - 16 of 16
+   * - sf_000C_1v98_rchigh
+     - 2.70 (2.63 to 2.75)
+     - 626
+     - 25
+     - 0.87
+     - 1.50
+     - 302
+     - 235
+     - 16 of 16
+   * - fs_000C_1v98_rclow
+     - 2.09
+     - 615
+     - 16
+     - 0.73
+     - 1.19
+     - 110
+     - 369
+     - 16 of 16
+
+The lowest figures are a lift margin of 110 mV at fs 0 C 1.98 V with low passives, a lead of
+2.07 ns at fs 0 C 1.62 V and 2.75 ns in a mismatch sample at sf 0 C 1.98 V with high
+passives, and a detector margin of 0.58 ns at fs 85 C 1.62 V. The block testbenches gave a
+flip-flop setup of 32 ps at worst, trimmed widths of 580 to 628 ps with codes 15 to 24, and
+0.36 V of headroom on the reference legs.
+
+A first pass on the first cut of the column found the lead above 3.3 ns in mismatch samples
+at sf 0 C 1.98 V with high passives, and lift margins of 69 and 111 mV at fs 0 C 1.98 V.
+The design review lists these as C1 to C5 with their repairs. The photon-to-flip-flop delay
+exceeds the plan's 350 ps at two crossings, 407 ps at worst at ss 0 C 1.62 V with low
+passives, while every read there is correct. It is not a row.
