@@ -53,7 +53,7 @@ holds them to the specification's rows and to the design review's margins:
      - at least 0.15 V
 
 Every row held at every crossing in ``make crossed`` of 2026-12-20, which ended in
-SIGNOFF PASS. The column figures of that run are below. The lead in parentheses is the range
+SIGNOFF PASS. The column figures of that run are below. The window lead in parentheses is the range
 over the ten mismatch samples.
 
 .. list-table::
@@ -219,7 +219,7 @@ passives, and a detector margin of 0.58 ns at fs 85 C 1.62 V. The block testbenc
 flip-flop setup of 32 ps at worst, trimmed widths of 580 to 628 ps with codes 15 to 24, and
 0.36 V of headroom on the reference legs.
 
-A first pass on the first cut of the column found the lead above 3.3 ns in mismatch samples
+A first pass on the first cut of the column found the window lead above 3.3 ns in mismatch samples
 at sf 0 C 1.98 V with high passives, and lift margins of 69 and 111 mV at fs 0 C 1.98 V.
 The design review lists these as C1 to C5 with their repairs. The photon-to-flip-flop delay
 exceeds the plan's 350 ps at two crossings, 407 ps at worst at ss 0 C 1.62 V with low

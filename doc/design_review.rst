@@ -115,7 +115,7 @@ their schematics, and the crossed figures from ``make crossed`` of the same day.
      - ``gate_cycle.clock_to_pin_ps`` and ``gate_cycle.clock_to_pin_settled_ps`` at every
        corner, the worst output that changes between two gates.
    * - F2
-     - The lead ramp slews 0.21 V/ns where it is read, about 4.8 ps per mV of vdd against
+     - The window lead ramp slews 0.21 V/ns where it is read, about 4.8 ps per mV of vdd against
        vss. With 1 ohm and 1 nH in each supply lead, all eight pixels firing early move
        every opening by 67 ps. The ramp MIM returned to vss while its reader switches
        against vdd.
@@ -167,17 +167,17 @@ their schematics, and the crossed figures from ``make crossed`` of the same day.
      - Both benches now trim first, in the same ngspice session, and run at that code.
      - ``photon.code`` and ``gate_cycle.code`` at every corner, equal to ``window.code``.
    * - C1
-     - At sf, 0 C, 1.98 V with high resistance and capacitance the lead reached 3.30 ns, and
-       3.38 ns in one of ten mismatch samples. The lead rose 1.5 ns per volt of supply at sf
+     - At sf, 0 C, 1.98 V with high resistance and capacitance the window lead reached 3.30 ns, and
+       3.38 ns in one of ten mismatch samples. The window lead rose 1.5 ns per volt of supply at sf
        0 C, which trim does not touch.
      - serious
-     - The lead reader's NMOS is 1 um long, so its pull-down no longer grows with the
+     - The lead_delay reader's NMOS is 1 um long, so its pull-down no longer grows with the
        supply ahead of the PMOS, and the ramp MIM is 1 x 1 um
        (``doc/failures/timing-lead-supply.rst``).
      - Row lead_mismatch of ``bench/crossed/crossed.toml``: 2.70 ns nominal and 2.63 to
        2.75 ns over ten samples.
    * - C2
-     - At sf, 0 C, 1.98 V the lead was 3.06 ns, 2.90 to 3.15 ns over ten samples.
+     - At sf, 0 C, 1.98 V the window lead was 3.06 ns, 2.90 to 3.15 ns over ten samples.
      - minor
      - As C1.
      - Rows lead and lead_mismatch of ``bench/crossed/crossed.toml``: 2.56 ns, 2.49 to

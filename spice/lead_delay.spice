@@ -25,7 +25,7 @@ xsteer_dump vdd done tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 
 * read the ramp
 * The reader NMOS is 1 um long so that its pull-down, which grows with the supply,
-* stays weak beside the PMOS. At 0.3 um the lead rose 1.5 ns per volt at slow NMOS.
+* stays weak beside the PMOS. At 0.3 um the window lead rose 1.5 ns per volt at slow NMOS.
 * The pull-down below closes the loop once the ramp is read, which sharpens the edge.
 * It must stay much weaker than the precharge so the low-trigger state is the only DC
 * solution.

@@ -76,7 +76,7 @@ The two F4 rows come from `signoff sim signoff/humgate.toml photon` of the same 
 
 Over the 60 mismatch samples at the slow corners the chosen codes are 25 to 28. The open items stand in `signoff/pending`, and `signoff run signoff/humgate.toml` ends in SIGNOFF OPEN until they are built.
 
-The opening shift misses its aim of 30 ps. With 1 ohm and 1 nH in each supply lead, the avalanche current of eight pixels lifts the chip's ground by about 9 mV for as long as the avalanches last, and the lead moves by about 5 ps per mV of that step. The core and the timing blocks already return on separate straps, but they share the ground pin. `doc/failures/timing-supply-coupling.rst` lists what was tried.
+The opening shift misses its aim of 30 ps. With 1 ohm and 1 nH in each supply lead, the avalanche current of eight pixels lifts the chip's ground by about 9 mV for as long as the avalanches last, and the window lead moves by about 5 ps per mV of that step. The core and the timing blocks already return on separate straps, but they share the ground pin. `doc/failures/timing-supply-coupling.rst` lists what was tried.
 
 ## Ports
 
