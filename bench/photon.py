@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from humgate.column import PIXELS, Column, corner_from_environment, probes, report, run_bench  # noqa: E402
-from humgate.measure import MeasurementError, crossing, value_at  # noqa: E402
+from humgate.measure import crossing, value_at  # noqa: E402
 from humgate.metastability import fit_resolution  # noqa: E402
 
 EARLY_INTO_WINDOW = 100e-12
