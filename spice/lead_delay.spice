@@ -3,7 +3,7 @@
 .subckt lead_delay trigger iref win_open vdd vss
 
 * The window lead is one ramp, a MIM node precharged while the trigger is low and discharged by
-* a 5 uA mirror leg of the reference. The leg current is steered, never switched off. It
+* a mirror leg of the reference. The leg current is steered, never switched off. It
 * flows through the ramp until the ramp is read and through the dump path after that, so
 * the leg drain moves by under 0.2 V and the shared iref node is not kicked. A switched
 * leg left iref disturbed for tens of ns and opened the next gate 170 ps early.
@@ -14,10 +14,13 @@ xprecharge ramp trigger vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * The MIM returns to vdd, the rail that the reader's PMOS switches against, so a
 * step on vss during the ramp does not move the crossing. It sets 2.3 ns at tt
 * together with the reader gate.
-xramp_cap vdd ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xramp_cap vdd ramp sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 
-* mirror the reference, 40 unit fingers as in trim_bias
-xleg tail iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+* mirror the reference, three times the 40 unit fingers of trim_bias
+* The ramp's crossing time wanders with the leg's shot noise integrated over 1.5 ns. At
+* one times the reference the opening edge had 10 ps rms of jitter from .noise. The leg is
+* tripled and the MIM enlarged to keep the ramp time, for 5 ps and 19 uW more.
+xleg tail iref vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
 
 * steer the leg current
 xsteer_ramp ramp running tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
