@@ -27,6 +27,29 @@ def fit(code_low, width_low, code_high, width_high):
     return slope, width_low - slope * inverse_low
 
 
+def fit_widths(widths):
+    """Least-squares fit of W(code) = A / (16 + code) + B over a mapping of codes to widths; exact for two."""
+    if len(widths) < 2:
+        raise TrimError("two different codes are needed for a fit")
+    for code, width in widths.items():
+        if code not in CODES:
+            raise TrimError(f"code {code} is outside 0 to 31")
+        if not width > 0:
+            raise TrimError("widths must be positive")
+
+    # sum in code order, so the result does not depend on the order of the scans
+    codes = sorted(widths)
+    inverses = [1.0 / (BASE_UNITS + code) for code in codes]
+    values = [widths[code] for code in codes]
+    mean_inverse = sum(inverses) / len(codes)
+    mean_width = sum(values) / len(codes)
+    spread = sum((inverse - mean_inverse) ** 2 for inverse in inverses)
+    slope = sum((inverse - mean_inverse) * (value - mean_width) for inverse, value in zip(inverses, values)) / spread
+    if slope <= 0:
+        raise TrimError("width does not fall as the code rises")
+    return slope, mean_width - slope * mean_inverse
+
+
 def predicted_width(slope, offset, code):
     return slope / (BASE_UNITS + code) + offset
 
