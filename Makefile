@@ -47,6 +47,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column_core.tcl < /dev/null
 	test -f build/layout/column_core.gds
 
+# datasheet plot of one trimmed gate at tt, from the waveform run
+GATE_WAVEFORMS := build/signoff/waveforms.sim.gate/spec/gate/tt_027C_1v80/gate_waveforms.csv
+doc/gate_waveforms.png: layout
+	signoff sim bench/waveforms/waveforms.toml gate --corner tt_027C_1v80
+	$(PYTHON) tools/plot_gate.py $(GATE_WAVEFORMS) $@ --run "signoff sim bench/waveforms/waveforms.toml gate, $$(date +%F)"
+
 # picture of the drawn core for the datasheet, from the GDS that make layout writes
 doc/column_core_layout.png: layout
 	$(PYTHON_EXE) tools/render_layout.py build/layout/column_core.gds $@ --size 800

@@ -224,3 +224,9 @@ at sf 0 C 1.98 V with high passives, and lift margins of 69 and 111 mV at fs 0 C
 The design review lists these as C1 to C5 with their repairs. The photon-to-flip-flop delay
 exceeds the plan's 350 ps at two crossings, 407 ps at worst at ss 0 C 1.62 V with low
 passives, while every read there is correct. It is not a row.
+
+The table predates the widening of the window lead's mirror leg against its jitter
+(``doc/failures/timing-lead-jitter.rst``), and ``make crossed`` has not been run again
+since. Single runs of ``signoff sim bench/crossed/crossed.toml`` after the change give a
+window lead of 2.79 ns at sf 0 C 1.98 V with high passives and 1.80 ns at fs 0 C 1.98 V
+with low passives, and a detector margin of 0.52 ns at ss 0 C 1.62 V with low passives.
