@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_RUN := build/signoff/humgate.sim.gate_cycle/spec/gate_cycle/tt_027C_1v80/command.log
 
-.PHONY: all gate_cycle test deps pytest signoff blocks crossed clean layout
+.PHONY: all gate_cycle test deps pytest signoff blocks crossed clean layout collection
 
 all: gate_cycle
 
@@ -46,6 +46,11 @@ layout:
 	rm -f build/layout/column_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column_core.tcl < /dev/null
 	test -f build/layout/column_core.gds
+
+# photon collection against bias-edge position at every corner, drawn core and model, outside CI
+collection: layout
+	signoff sim bench/collection/collection.toml collection -j 3
+	$(PYTHON) tools/plot_collection.py build/signoff/collection.sim.collection
 
 # datasheet plot of one trimmed gate at tt, from the waveform run
 GATE_WAVEFORMS := build/signoff/waveforms.sim.gate/spec/gate/tt_027C_1v80/gate_waveforms.csv
