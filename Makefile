@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_RUN := build/signoff/humgate.sim.gate_cycle/spec/gate_cycle/tt_027C_1v80/command.log
 
-.PHONY: all gate_cycle test deps pytest signoff blocks crossed clean layout collection
+.PHONY: all gate_cycle test deps pytest signoff blocks crossed clean layout collection model_sweeps
 
 all: gate_cycle
 
@@ -46,6 +46,13 @@ layout:
 	rm -f build/layout/column_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column_core.tcl < /dev/null
 	test -f build/layout/column_core.gds
+
+# window model sweeps over code, supply and temperature at every corner, outside CI
+# One signoff sim call runs all five corners, because each call empties its run folder.
+MODEL_RUNS := build/signoff/humgate.sim.model/spec/model
+model_sweeps: layout
+	signoff sim signoff/humgate.toml model --samples 0 -j 2
+	$(PYTHON) tools/model_sweeps.py $(MODEL_RUNS) doc
 
 # photon collection against bias-edge position at every corner, drawn core and model, outside CI
 collection: layout
