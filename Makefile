@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_RUN := build/signoff/humgate.sim.gate_cycle/spec/gate_cycle/tt_027C_1v80/command.log
 
-.PHONY: all gate_cycle test deps pytest signoff blocks crossed clean layout collection model_sweeps
+.PHONY: all gate_cycle test deps pytest signoff blocks crossed clean layout collection model_sweeps docdeps datasheet
 
 all: gate_cycle
 
@@ -47,21 +47,28 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column_core.tcl < /dev/null
 	test -f build/layout/column_core.gds
 
+# install the plotting package that the datasheet's plot scripts import
+docdeps:
+	$(PYTHON) -m pip install -q matplotlib
+
+# every plot of the datasheet, each from a run made here
+datasheet: model_sweeps collection doc/gate_waveforms.png doc/column_core_layout.png
+
 # window model sweeps over code, supply and temperature at every corner, outside CI
 # One signoff sim call runs all five corners, because each call empties its run folder.
 MODEL_RUNS := build/signoff/humgate.sim.model/spec/model
-model_sweeps: layout
+model_sweeps: layout docdeps
 	signoff sim signoff/humgate.toml model --samples 0 -j 2
 	$(PYTHON) tools/model_sweeps.py $(MODEL_RUNS) doc
 
 # photon collection against bias-edge position at every corner, drawn core and model, outside CI
-collection: layout
+collection: layout docdeps
 	signoff sim bench/collection/collection.toml collection -j 3
 	$(PYTHON) tools/plot_collection.py build/signoff/collection.sim.collection
 
 # datasheet plot of one trimmed gate at tt, from the waveform run
 GATE_WAVEFORMS := build/signoff/waveforms.sim.gate/spec/gate/tt_027C_1v80/gate_waveforms.csv
-doc/gate_waveforms.png: layout
+doc/gate_waveforms.png: layout docdeps
 	signoff sim bench/waveforms/waveforms.toml gate --corner tt_027C_1v80
 	$(PYTHON) tools/plot_gate.py $(GATE_WAVEFORMS) $@ --run "signoff sim bench/waveforms/waveforms.toml gate, $$(date +%F)"
 

@@ -5,10 +5,12 @@ The column plan was reviewed before any circuit was drawn, by reviewers who had 
 specification and the plan. Each finding below was shown with a failing case, and the plan was
 fixed before design started. A second reading of the plan added S1. The first cut of the column
 was then reviewed on its netlists, which added F1 to F6, and run at crossed corners, which added
-C1 to C5. The last column says where each case stands and which bench prints the figure that
-covers it. Unless a row says otherwise, its figures come from ``signoff run signoff/humgate.toml``
-of 2026-12-20, with column_core simulated from its extracted layout and the timing blocks from
-their schematics, and the crossed figures from ``make crossed`` of the same day.
+C1 to C5. The trim scans and the jitter estimate added F7 and F8. The last column says where
+each case stands and which bench prints the figure that covers it. Unless a row says otherwise,
+its figures come from ``signoff run signoff/humgate.toml`` in ``.ci/run`` on a clean clone of
+commit 19a9973 of 2026-12-20, with column_core simulated from its extracted layout and the
+timing blocks from their schematics, and the crossed figures from ``make crossed`` of the same
+day, which predates F8.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +70,8 @@ their schematics, and the crossed figures from ``make crossed`` of the same day.
      - The width budget allows 72 ps of systematic error and holds each pixel's random
        spread after trim under 10 ps sigma at 1.62 V slow.
      - ``window.width_ps`` over 30 mismatch samples at each slow corner (row
-       window_width_mismatch). Met on the extracted core: 610 to 677 ps. The model's yield
-       row is not built yet.
+       window_width_mismatch). Met on the extracted core: 610 to 676 ps. ``model.yield_pct``
+       (stretch row model_yield): 100% of 10,000 drawn dies at both slow corners.
    * - R6
      - The CPU count left out the power bench, which at the default step takes 2000 s, and
        the model loads. The real count was 130 to 160 minutes.
@@ -92,8 +94,10 @@ their schematics, and the crossed figures from ``make crossed`` of the same day.
      - minor
      - The scan bench offsets pixel k's photon by k/8 of the step, and the baseline rule
        counts points outside the window.
-     - The trim procedure and its scan bench are not built yet, and stand in
-       ``signoff/pending``.
+     - ``humgate/trim_procedure.py`` and ``tests/test_trim_procedure.py``: the known-answer
+       staircase, and 80 grid phases with every 50% point within 0.146 of a step. The
+       trim_scan bench scans in 40 ps steps with the k/8 offsets (row trim_procedure). Met:
+       578.7 to 642.1 ps with the returned codes.
    * - S1
      - The trim procedure's 50% level was not defined. Read as hits over shots, a scan with
        a 0.3 plateau has no edges and a good die is rejected. With a 0.6 plateau and 60 ps
@@ -103,7 +107,9 @@ their schematics, and the crossed figures from ``make crossed`` of the same day.
      - The 50% level is halfway between the scan's baseline and its plateau, for both edges
        and for the truncation check. Known-answer scans with plateaus of 0.3 and 0.6 and a
        nonzero baseline go with the procedure.
-     - Not built yet. The rule stands with the procedure's entry in ``signoff/pending``.
+     - ``tests/test_trim_procedure.py``: plateaus of 1.0, 0.6 and 0.3 and a 0.6 plateau on a
+       0.1 baseline, each to 0.01 ps, where a half-of-peak level would be off by 30 ps. Row
+       trim_procedure met at every corner.
    * - F1
      - The outputs were stated valid 0.3 ns after the closing edge. At ss 0 C with 20 fF on
        each pin they cross 50% 359 to 387 ps after the clock and reach 10% or 90% after 447
@@ -121,8 +127,9 @@ their schematics, and the crossed figures from ``make crossed`` of the same day.
        against vdd.
      - serious
      - The ramp MIM now returns to vdd, and the core and the timing blocks return on
-       separate ground straps to the pin. Aim: under 30 ps. Not met: 35 to 70 ps at the five
-       corners, because the shared pin still lifts the timing ground by about 9 mV. A ground
+       separate ground straps to the pin. Aim: under 30 ps. Not met: 33 to 58 ps at the five
+       corners (35 to 70 ps before the larger lead MIM of F8), because the shared pin still
+       lifts the timing ground by about 9 mV. A ground
        pin of the timing blocks' own is the remaining cure and changes the port list
        (``doc/failures/timing-supply-coupling.rst``).
      - ``supply.opening_shift_ps`` at every corner, stretch row opening_shift. Open.
@@ -135,8 +142,8 @@ their schematics, and the crossed figures from ``make crossed`` of the same day.
        metal4 from every pixel to the port. The lift solve holds eight sustained avalanches
        on one vex source with the fixture's 10 ohm, and the bias resistor grew to 2 x 25 um
        to hold R1 there (C3).
-     - ``supply.charge_per_detection_pc`` (2.30 to 2.70 pC) and
-       ``supply.avalanche_peak_ma`` (up to 8.6 mA) at every corner, and
+     - ``supply.charge_per_detection_pc`` (1.95 to 2.78 pC) and
+       ``supply.avalanche_peak_ma`` (up to 8.5 mA) at every corner, and
        ``photon.lift_margin_mv``, 224 mV at worst with eight avalanches.
    * - F4
      - The flip-flop comment gave a resolution time constant near 70 ps. A photon swept
@@ -145,8 +152,8 @@ their schematics, and the crossed figures from ``make crossed`` of the same day.
      - minor
      - The master latch is drawn at twice the slave's widths, and its comment no longer
        gives a number. The README states the read time with its basis. On the extracted core the slowest photon stepped to within about
-       0.02 ps of capture reached the pin 1.43 ns after the closing clock at ss 0 C, so a read
-       6 ns after the trigger leaves 1.1 ns. The fitted time constant there is 122 ps over
+       0.02 ps of capture reached the pin 1.16 ns after the closing clock at ss 0 C, so a read
+       6 ns after the trigger leaves 1.3 ns. The fitted time constant there is 212 ps over
        photons 0.3 to 10 ps before capture, a coarse estimate that includes the slower
        drawn output path and is not comparable with the review's 93 to 105 ps.
      - ``photon.resolution_tau_ps``, ``photon.clock_to_pin_at_1ps_ps`` and
@@ -206,3 +213,28 @@ their schematics, and the crossed figures from ``make crossed`` of the same day.
      - Rows detector_low and photon_read of ``bench/crossed/crossed.toml``: the detector is
        low 0.65 ns before the opening, and 16 of 16 reads are correct. The photon delay is
        407 ps, still over the plan's 350 ps (``doc/crossed_corners.rst``).
+   * - F7
+     - The plan takes the collection window's width as the difference of the clock edges. The
+       trim scans show the window that photons see 13 to 29 ps wider, because both flip-flops
+       capture later than their clock edge less the photon-to-flip-flop delay, by 9 to 14 ps
+       at the opening and 29 to 33 ps at the closing (tt, code 28, from a bisection of each
+       capture point in a scratch run outside the benches). The production procedure therefore returns codes 2 to 4 above the
+       window bench's, up to 30 at the slow corners.
+     - minor
+     - No change to the circuit. The procedure trims the window that photons see, which is
+       what the spectrometer uses, and its widths at the corners stay inside the row. The
+       window rows judge the clock-edge difference, so their worst mismatch sample (676 ps)
+       would read about 29 ps wider as a scanned window, still under 720 ps. Slow dies with
+       mismatch can reach code 31, the end of the range, under the procedure.
+     - ``trim_scan.scan_minus_clock_ps_code12`` and ``_code28`` and ``trim_scan.code`` at every
+       corner, row trim_procedure.
+   * - F8
+     - The edge-jitter estimate from .noise put the opening edge at 10.4 ps rms at tt, over
+       the 10 ps stretch row and twice the plan's 5 ps budget. The lead ramp ran on one mirror
+       of the 5 uA reference for 1.5 ns, and its shot noise set the crossing.
+     - minor
+     - The lead's mirror leg is three times the reference diode and its MIM 3.8 x 3.8 um,
+       which keeps the ramp time and adds 19 uW (``doc/failures/timing-lead-jitter.rst``).
+       The lead now follows the MIM corner more, 1.87 to 2.59 ns against 2.19 to 2.48 ns.
+     - ``model.edge_jitter_ps`` at every corner (stretch row edge_jitter): 4.8 to 5.6 ps.
+       Rows lead and power: 1.87 to 2.59 ns and 64.9 uW.

@@ -18,6 +18,8 @@ The bias switch is small and resistive by design, following bias plan 3 of *Effe
                                                SPAD bench models <--> anode0..7      q_open0..7, q_close0..7
 ```
 
+`doc/datasheet.md` is the user guide: ports, operating conditions, gate timing, the trim procedure and how to run it, every row with its worst figure, and the main curves.
+
 The column core (the eight pixels, their bias and quench lines and the two clock trees) is drawn in Magic from the kit's device generators and is simulated from its extracted layout. The timing blocks are still schematics with estimated wire loads.
 
 ## Getting started
@@ -31,28 +33,30 @@ make test     # the Python tests, then signoff run on every configuration in sig
 
 Both draw the column core first (`make layout`, which writes `build/layout/column_core.gds`). `make test` installs the Python packages in `requirements.txt`, runs the tests and then `signoff run` on `signoff/humgate.toml` and `signoff/column_core.toml`. CI (`.ci/run`) runs `make test` too, after it has printed the open items of `signoff/pending`, and prints the wall time.
 
+`make datasheet` runs the longer sweeps behind the datasheet's plots (the model at every corner, the photon collection sweep, one gate's waveforms and the layout picture) and writes them to `doc/`. It installs matplotlib for the plot scripts. `python3 -m humgate.trim_procedure` is the production trim command, described in the datasheet.
+
 ## Results
 
-The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` of 2026-12-20 on this machine, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner.
+The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 19a9973 on 2026-12-20, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. Both end in SIGNOFF PASS. The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. `doc/datasheet.md` gives the same table with the typical figures and the curves.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
 | anode_armed | at most 1.2 ns | 1.024 ns | ss_085C_1v62 | met, extracted core |
 | photon_read | at least 16 reads | 16 | every corner | met, extracted core |
-| window_width | 480 to 720 ps | 602.4 to 656.5 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
-| window_width_mismatch | 480 to 720 ps | 610.4 to 676.6 ps | ss_085C_1v62 sample 14 | met, extracted core |
-| lead | 1.5 to 3.3 ns | 2.188 to 2.480 ns | ff_000C_1v98, ss_000C_1v62 | met, extracted core |
-| skew | at most 30 ps | 0.019 ps | ss_000C_1v62 | met, extracted core |
-| skew_mismatch | at most 30 ps | 9.34 ps | ss_000C_1v62 sample 12 | met, extracted core |
+| window_width | 480 to 720 ps | 602.4 to 656.2 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
+| window_width_mismatch | 480 to 720 ps | 610.5 to 676.4 ps | ss_085C_1v62 sample 14 | met, extracted core |
+| lead | 1.5 to 3.3 ns | 1.869 to 2.585 ns | ff_085C_1v98, ss_000C_1v62 | met, extracted core |
+| skew | at most 30 ps | 0.019 ps | ss_085C_1v62 | met, extracted core |
+| skew_mismatch | at most 30 ps | 9.43 ps | ss_000C_1v62 sample 25 | met, extracted core |
 | core_skew | at most 30 ps | 0.020 ps | ss_000C_1v62 | met, drawn core alone |
-| power | at most 100 uW | 45.7 uW | tt_027C_1v80 | met, extracted core |
+| power | at most 100 uW | 64.9 uW | tt_027C_1v80 | met, extracted core |
 | main_typical | 32 reads | 32 | tt_027C_1v80 | met, extracted core |
 | main_corners | 32 reads | 32 | every corner | met, extracted core |
-| model_agreement | at most 25 ps | not measured | | open, the model is not built |
-| trim_procedure | 480 to 720 ps | not measured | | open, the trim procedure is not built |
-| model_yield (stretch) | at least 99.7% | not measured | | open, the model is not built |
-| edge_jitter (stretch) | at most 10 ps | not measured | | open, the model is not built |
-| opening_shift (stretch, own) | at most 30 ps | 35.3 to 69.9 ps | ff_085C_1v98, ss_000C_1v62 | missed, see below |
+| model_agreement | at most 25 ps | 6.2 ps | ss_085C_1v62 | met, model against the extracted core |
+| trim_procedure | 480 to 720 ps | 578.7 to 642.1 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
+| model_yield (stretch) | at least 99.7% | 100% | both slow corners | met, model |
+| edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff_000C_1v98 | met, estimate from .noise |
+| opening_shift (stretch, own) | at most 30 ps | 33.5 to 57.6 ps | ff_085C_1v98, ss_000C_1v62 | missed, see below |
 
 The drawn core passes Magic's and KLayout's DRC with no error and matches its schematic in LVS (540 devices, 30 ports). It measures 77.0 x 225.0 um, 17,325 um2, and carries 1565 fF of extracted wiring capacitance. `doc/column_core_layout.png` shows it, rendered by `make doc/column_core_layout.png` from the GDS of the same run.
 
@@ -61,28 +65,29 @@ The same run prints the figures that cover the design review (`doc/design_review
 | Figure | Bench | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
 |---|---|---|---|---|---|---|
 | Lift margin over the detector threshold, eight avalanches on one vex source (R1, F3), mV | photon | 298 | 264 | 339 | 224 | 321 |
-| Detector low before the clock opening, worst pixel (R2), ns | anode | 1.04 | 0.68 | 0.63 | 1.31 | 1.22 |
-| Photon to flip-flop input, worst pixel (R3), ps | photon | 245 | 336 | 288 | 232 | 208 |
+| Detector low before the clock opening, worst pixel (R2), ns | anode | 0.94 | 0.79 | 0.59 | 1.07 | 0.88 |
+| Photon to flip-flop input, worst pixel (R3), ps | photon | 245 | 336 | 288 | 232 | 207 |
 | Trim code chosen at 27 C and 1.8 V (R7, F6) | window | 19 | 26 | 26 | 16 | 16 |
+| Trim code returned by the production procedure from scans (R8, S1, F7) | trim_scan | 21 | 30 | 30 | 18 | 18 |
+| Scanned window less the clock-edge difference, codes 12 and 28 (F7), ps | trim_scan | 17, 21 | 26, 29 | 26, 29 | 13, 13 | 13, 13 |
 | Clock edge to output pin at 50%, worst (F1), ps | gate_cycle | 435 | 694 | 665 | 312 | 322 |
-| Clock edge to output pin at 10% or 90%, worst (F1), ps | gate_cycle | 521 | 775 | 752 | 397 | 404 |
-| Opening shift with all eight pixels firing during arming (F2), ps | supply | 64.8 | 69.9 | 61.6 | 66.9 | 35.3 |
-| Charge per detection (F3), pC | supply | 2.59 | 2.70 | 2.45 | 2.43 | 2.30 |
-| Peak avalanche current, all eight pixels (F3), mA | supply | 8.57 | 7.70 | 7.22 | 8.61 | 8.21 |
-| Slowest clock edge to pin of the photons stepped onto the closing capture point (F4), ps | photon | 550 | 1434 | 1059 | 364 | 435 |
-| Resolution time constant fitted over photons 0.3 to 10 ps before capture (F4), ps | photon | 35 | 122 | 122 | 11 | 42 |
+| Clock edge to output pin at 10% or 90%, worst (F1), ps | gate_cycle | 520 | 775 | 753 | 397 | 404 |
+| Opening shift with all eight pixels firing during arming (F2), ps | supply | 44.4 | 57.6 | 46.8 | 46.7 | 33.5 |
+| Charge per detection (F3), pC | supply | 2.48 | 2.78 | 2.42 | 2.16 | 1.95 |
+| Peak avalanche current, all eight pixels (F3), mA | supply | 8.49 | 7.74 | 7.20 | 8.37 | 7.87 |
+| Slowest clock edge to pin of the photons stepped onto the closing capture point (F4), ps | photon | 690 | 1163 | 1131 | 349 | 396 |
+| Resolution time constant fitted over photons 0.3 to 10 ps before capture (F4), ps | photon | 47 | 212 | 65 | 9 | 28 |
+| Edge jitter estimate, opening edge (F8), ps rms | model | 5.3 | 5.4 | 4.8 | 5.5 | 4.8 |
 
-The two F4 rows come from `signoff sim signoff/humgate.toml photon` of the same day, run at the five corners after the bench began to print the slowest delay. The other photon figures of that run equal those above.
+Over the 60 mismatch samples at the slow corners the chosen codes are 25 to 28. `signoff/pending` lists what is still open.
 
-Over the 60 mismatch samples at the slow corners the chosen codes are 25 to 28. The open items stand in `signoff/pending`, and `signoff run signoff/humgate.toml` ends in SIGNOFF OPEN until they are built.
-
-The opening shift misses its aim of 30 ps. With 1 ohm and 1 nH in each supply lead, the avalanche current of eight pixels lifts the chip's ground by about 9 mV for as long as the avalanches last, and the window lead moves by about 5 ps per mV of that step. The core and the timing blocks already return on separate straps, but they share the ground pin. `doc/failures/timing-supply-coupling.rst` lists what was tried.
+The opening shift misses its aim of 30 ps. With 1 ohm and 1 nH in each supply lead, the avalanche current of eight pixels lifts the chip's ground by about 9 mV for as long as the avalanches last, and the window lead moves by about 5 ps per mV of that step. The core and the timing blocks already return on separate straps, but they share the ground pin. `doc/failures/timing-supply-coupling.rst` lists what was tried. The larger lead ramp MIM of F8, which returns to vdd, brought the worst case down from 69.9 to 57.6 ps.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V. vss also returns the avalanche current, 2.3 to 2.7 pC a detection and up to 8.6 mA with all eight pixels firing |
+| vdd, vss | supply | 1.62 V to 1.98 V. vss also returns the avalanche current, 1.9 to 2.8 pC a detection and up to 8.5 mA with all eight pixels firing |
 | trigger | input | A rising edge starts a gate. High for 20 ns typical, 8 ns to 500 ns allowed. The falling edge quenches every pixel again |
 | iref | input | 5 uA reference current sunk by the column into a diode-connected NMOS |
 | trim0..trim4 | input | Static window trim code, trim4 the most significant bit |
@@ -92,7 +97,7 @@ The opening shift misses its aim of 30 ps. With 1 ohm and 1 nH in each supply le
 
 A pixel reads 00 with no photon or with a photon after the window, 01 with a photon inside the window, and 11 with a photon between arming and the opening. Read the outputs from 6 ns after the trigger's rising edge until the next trigger.
 
-The read time rests on these figures. The closing clock reaches the pixels at most 3.44 ns after the trigger (ss 0 C: lead 2.48 ns, photon-to-flip-flop delay 0.34 ns, width 0.62 ns). A photon that lands close to the closing flip-flop's capture point leaves it metastable for a while, and the slowest of the photons that the photon bench steps to within about 0.02 ps of that point reached the pin 1.43 ns after the clock at ss 0 C. A read at 6 ns leaves 1.1 ns beyond that, about nine of the fitted time constants. The fit comes from a transient of the whole column, which resolves such delays only coarsely, so treat it as an estimate.
+The read time rests on these figures. The closing clock reaches the pixels at most 3.54 ns after the trigger (ss 0 C: lead 2.59 ns, photon-to-flip-flop delay 0.34 ns, width 0.62 ns). A photon that lands close to the closing flip-flop's capture point leaves it metastable for a while, and the slowest of the photons that the photon bench steps to within about 0.02 ps of that point reached the pin 1.16 ns after the clock at ss 0 C. A read at 6 ns leaves 1.3 ns beyond that, about six of the time constants fitted there. The fit comes from a transient of the whole column, which resolves such delays only coarsely, so treat it as an estimate.
 
 ## Layout
 
@@ -107,11 +112,14 @@ The read time rests on these figures. The closing clock reaches the pixels at mo
 | `bench/` | The sign-off benches, the shared column fixture and the SPAD bench model `spad.spice` |
 | `bench/blocks/` | Block testbenches used while sizing each block (`make blocks`) |
 | `bench/crossed/` | The configuration of the crossed corners (`make crossed`) |
-| `humgate/` | Python used by the benches: the ngspice session, waveform measurements, the trim arithmetic and the flip-flop resolution fit |
+| `bench/collection/` | The drawn core alone with the bias edge swept, and the collection model beside it (`make collection`) |
+| `bench/waveforms/` | One trimmed gate at tt for the datasheet's waveform plot (`make doc/gate_waveforms.png`) |
+| `bench/model/` | Netlist pieces of the model bench: the tree-root loads and the drawn core driven at its roots |
+| `humgate/` | The window model (`model.py`), the production trim procedure (`trim_procedure.py`), the edge-jitter estimate (`jitter.py`), the photon-collection model (`collection.py`), and the Python that the benches share: the ngspice session, waveform measurements, the trim arithmetic and the flip-flop resolution fit |
 | `signoff/` | The sign-off configurations, the locked limits and the list of open items |
-| `tools/` | The layout picture |
-| `doc/` | The design review table, the crossed corners, the layout picture and the notes on design failures |
-| `tests/` | Tests of the Python code and the planted faults |
+| `tools/` | The datasheet's plots: layout picture, gate waveforms, model sweeps and the collection curve |
+| `doc/` | The datasheet with its plots, the design review table, the crossed corners and the notes on design failures |
+| `tests/` | Tests of the Python code, their inputs in `tests/cases/` (the tester scans in `tests/cases/scans/`), and the planted faults |
 
 ## Tools
 
@@ -121,7 +129,7 @@ The read time rests on these figures. The closing clock reaches the pixels at mo
 | ngspice 45 with `libngspice` | Every simulation. The command benches drive the shared library so that a trim search keeps its mismatch sample |
 | Magic | Draws the core from the kit's device generators. `signoff` runs Magic, KLayout and Netgen for DRC, LVS and extraction |
 | SKY130 (`sky130A` under `PDK_ROOT`) | Devices and models, loaded by `signoff` from `libs.tech/combined` |
-| Python 3 with pytest | Bench scripts and their tests. The layout picture needs the `klayout` module of `$PYTHON_EXE` |
+| Python 3 with pytest and NumPy | Bench scripts, the model and their tests. The layout picture needs the `klayout` module of `$PYTHON_EXE`, and the other plots need matplotlib (`pip install matplotlib`), which CI does not use |
 
 ## Verification
 
@@ -135,13 +143,15 @@ Every row of the specification is judged by `signoff run signoff/humgate.toml` a
 | window | command | window_width, window_width_mismatch, lead, skew, skew_mismatch | Trim search, then widths, leads and skew at the corner's supply and temperature, in one ngspice session |
 | power | deck | power | Two 1 us gates with a 1 ns step limit between edges, power over the second plus the reference |
 | supply | deck | opening_shift | A dark gate, then a gate in which all eight pixels fire during arming, with 1 ohm and 1 nH in each supply lead. Opening shift, charge per detection and peak avalanche current |
+| model | command | model_agreement, model_yield, edge_jitter | Fits the window model to block simulations at the corner (timing blocks on a grid of supply and temperature at codes 8 and 24, the drawn core driven by the blocks' root edges, fixed-seed mismatch copies of both), trims the whole column and compares widths, draws 10,000 dies for the yield, and estimates the edge jitter from .noise |
+| trim_scan | command | trim_procedure | Scans a photon across the window at codes 12 and 28 in 40 ps steps at 27 C and 1.8 V, pixel k's photon k/8 of a step late, writes the scans in the tester's format, runs `python3 -m humgate.trim_procedure` on them and runs the column at the corner with the code it returns |
 
 `signoff run signoff/column_core.toml` judges the drawn core alone: DRC in Magic and KLayout, LVS, capacitance extraction, and the row core_skew from the core bench, a deck that drives both window edges through 200 ohm into two-inverter drivers with 100 ps edges, with SPAD models on the anodes and 20 fF on each output.
 
 The collection window is the range of photon times that read 01. Its edges sit one photon-to-flip-flop delay ahead of the clock edges at each pixel, so the benches measure the clock edges and that delay in the same run, and place photons against the collection window.
 
-Each configuration plants its own fault. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.54 ns at worst, at ss_000C_1v62). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
+Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.54 ns at worst, at ss_000C_1v62). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it (85.7 ps at worst, at ff_000C_1v98, and over 25 ps at three corners). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
 
 `make crossed` runs the column and block benches at eighteen crossings of process, supply, temperature and passives that the specification's ranges allow, and `doc/crossed_corners.rst` records the result.
 
-In the local run behind the results table, the spec check of `signoff/humgate.toml` took 1776 s of wall time on 8 cores while `make crossed` ran beside it, and the analog configuration of the core about a minute. The longest single runs are the photon benches, about 5 minutes at the slow corners, most of it the sweep onto the closing flip-flop's capture point.
+In the CI run behind the results table, `.ci/run` took 1442 s of wall time on 8 cores, of which the spec check of `signoff/humgate.toml` took 1037 s and its two faults 366 s. The longest single runs are the trim scans, 370 to 410 s each (51 to 57 whole-column transients), then the model benches at about 3.5 minutes and the photon benches at about 2.5 minutes.

@@ -1,0 +1,186 @@
+# humgate datasheet
+
+humgate is the detector column of a time-gated Raman line sensor in SKY130 at 1.8 V. It holds eight SPAD pixels with active quench and gated bias, and a 600 ps collection window that is trimmed once per die. You connect eight SPADs to its anodes, give it a 5 uA reference and a static trim code, and send it one trigger edge for each laser pulse. Every pixel then reports, on two output bits, whether a photon arrived inside the window.
+
+The column is built for a spectrometer in which the Raman photons arrive within a few hundred picoseconds of the laser pulse and the fluorescence follows over nanoseconds. A short window that opens a fixed time after the trigger keeps the Raman photons and rejects most of the fluorescence.
+
+## How it works
+
+```
+               +---------------------------------------------+
+ trigger --+---| bias_driver    quench_b = buffered trigger   |---- quench_b, bias --+
+           |   |                bias = trigger and not close  |                      |
+           |   +---------------------------^-----------------+                      v
+           |                               | win_close                  +-----------------------+
+           +--> lead_delay --> win_open --> window_delay --> win_close -->| column_core           |
+                    ^      (ramp, MIM)         ^  (current-starved)  |    | open and close trees  |
+                    |                          |                     +--->| 8 pixels: frontend    |
+ iref, trim0..4 --> trim_bias -- nbias, pbias -+                          | and two tg_dff each   |
+                                                                          +-----------------------+
+                                               SPADs <--> anode0..7              q_open0..7, q_close0..7
+```
+
+Between gates the quench switch of every pixel holds its anode at vdd, so the SPAD sits below breakdown. The rising trigger releases the quench and turns on the bias switch, which discharges the anode through a kit poly resistor. The SPAD then has its full excess bias. The bias switch is small and resistive on purpose, following bias plan 3 of *Effect of the timing of SPAD biasing on a time-gated SPAD array for Raman spectroscopy* (sections I and II). An avalanche while the switch is still on lifts the anode above a low-threshold skewed inverter, so the bias can stay on through the whole window and the SPAD is armed long before it.
+
+The lead delay is a MIM ramp discharged by a mirror of the reference, and it opens the window about 2.2 ns after the trigger. The window delay is a current-starved line whose current is mirrored from the reference through the trim legs, and it closes the window about 600 ps later. Two matched binary trees carry both edges to the eight pixels. In each pixel two flip-flops sample the detector output at the two edges. The bias turns off after the closing edge, and the falling trigger quenches every pixel again.
+
+| Read (q_open, q_close) | Meaning |
+|---|---|
+| 00 | No photon, or a photon after the window |
+| 01 | A photon inside the window |
+| 11 | A photon between arming and the opening |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V. vss also returns the avalanche current, 1.9 to 2.8 pC a detection and up to 8.5 mA with all eight pixels firing |
+| trigger | input | A rising edge starts a gate. High for 20 ns typical, 8 ns to 500 ns allowed. The falling edge quenches every pixel again |
+| iref | input | 5 uA reference current sunk by the column into a diode-connected NMOS |
+| trim0..trim4 | input | Static window trim code, trim4 the most significant bit |
+| anode0..anode7 | analog | SPAD anodes. The SPAD cathodes sit at the excess bias above breakdown |
+| q_open0..q_open7 | output | Flip-flop clocked by the window opening |
+| q_close0..q_close7 | output | Flip-flop clocked by the window closing |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 85 | C |
+| Gate rate | | 1 | | MHz |
+| Trigger high time | 8 | 20 | 500 | ns |
+| Trigger source, as benched | | 200 ohm, 100 ps edges | | |
+| Reference current iref, as benched | | 5 uA with 10 Mohm | | |
+| SPAD excess bias vex, as benched | 1.4 | 1.5 | | V |
+| Load on each output | | 20 | | fF |
+
+## Gate timing
+
+All times run from the 50% point of the trigger at its pin. The figures below come from the sign-off run named under Performance, with the core simulated from its extracted layout, and give the typical value and the range over the five corners.
+
+| Event | Typical | Range over the corners | Bench |
+|---|---|---|---|
+| Anode within 10% of full excess bias (armed), slowest pixel | 0.80 ns | 0.69 to 1.02 ns | anode |
+| Detector output low, ahead of the opening clock | 0.94 ns | 0.59 to 1.07 ns | anode |
+| Collection window opens (window lead) | 2.19 ns | 1.87 to 2.59 ns | window |
+| Photon to flip-flop input | 243 ps | 204 to 336 ps | window |
+| Window width after trim | 602 ps | 602 to 656 ps | window |
+| Clock edge to output pin, 10% or 90% | 520 ps | 397 to 775 ps | gate_cycle |
+
+The collection window is the range of photon arrival times that read 01. Its edges sit one photon-to-flip-flop delay ahead of the clock edges at the pixel, and the window benches measure both in the same run. Read the outputs from 6 ns after the trigger's rising edge until the next trigger. The closing clock reaches the pixels at most about 3.5 ns after the trigger, and a photon that lands on the closing flip-flop's capture point reached the pin up to 1.16 ns after the clock at ss 0 C in the photon bench.
+
+![One gate at the typical corner](gate_waveforms.png)
+
+The plot shows one trimmed gate at tt with a photon in the middle of pixel 0's window and pixel 1 dark. The anode of the lit pixel lifts to about 0.85 V while the bias switch holds the avalanche, and rises to the excess bias when the bias turns off after the closing edge. The outputs hold the previous read until the clocks arrive. It is made by `make doc/gate_waveforms.png`.
+
+## Trim
+
+The window width follows W = A / (16 + code) + B, where A is the current-starved share of the delay line and B the rest. The code adds binary trim legs of 1 to 16 units to a fixed base of 16 units. Trim is set once per die at 27 C and 1.8 V, and the width then drifts with supply and temperature by the amounts shown below.
+
+![Window width against code](model_width_code.png)
+
+![Window width after trim against supply and temperature](model_width_conditions.png)
+
+Both plots come from the model, fitted to block simulations of each corner (`make model_sweeps`). The model agrees with the whole column within 6.2 ps at the trimmed code.
+
+### Production trim procedure
+
+The tester scans a short laser pulse across the window at two trim codes and records the hits and shots at each delay, summed over the eight pixels. Each scan is a CSV file:
+
+```
+delay_ps,hits,shots
+2000,0,8
+2040,0,8
+...
+```
+
+Run the procedure on the scans, giving each file with the code at which it was taken:
+
+```
+python3 -m humgate.trim_procedure 12:scan_code12.csv 28:scan_code28.csv
+```
+
+It prints the rising and falling 50% points and the width of each scan, fits the trim law through the widths, and prints the code whose predicted width is nearest 600 ps as its last line, `code = N`. The 50% level lies halfway between the scan's baseline and its plateau, so a scan with dark counts or a low detection efficiency is measured correctly. The edges are interpolated linearly at that level.
+
+The procedure refuses a scan, prints the reason and exits with a non-zero status when:
+
+- fewer than three points lie below the 50% level before the rising side or after the falling side (a truncated scan),
+- the plateau does not stand clearly above the baseline, or the scan holds more than one window,
+- the header is not `delay_ps,hits,shots`, a field is missing or not a number, hits exceed shots, shots are zero, or the delays do not rise strictly,
+- a code lies outside 0 to 31, is given twice, or the fitted width does not fall as the code rises.
+
+No code is printed for a refused set of scans. Scan the window in steps of 40 ps or less. When the scan comes from a noiseless simulation, offset pixel k's pulse by k/8 of the step, so that the summed scan has intermediate levels on each edge and each 50% point lands within about 0.15 of a step.
+
+The trim_scan bench does exactly this in ngspice at 27 C and 1.8 V in each corner's process, hands the scans to the command, and runs the column at the corner with the returned code.
+
+| Corner | Code from the procedure | Code from the window bench | Width at the corner with the procedure's code |
+|---|---|---|---|
+| tt 27 C 1.80 V | 21 | 19 | 578.7 ps |
+| ss 0 C 1.62 V | 30 | 26 | 599.6 ps |
+| ss 85 C 1.62 V | 30 | 26 | 642.1 ps |
+| ff 0 C 1.98 V | 18 | 16 | 601.5 ps |
+| ff 85 C 1.98 V | 18 | 16 | 607.8 ps |
+
+The procedure trims the window that photons see, which is 13 to 29 ps wider than the difference of the clock edges that the window bench trims on, so its codes sit a little higher.
+
+## Photon collection against bias-edge position
+
+A photon reads 01 only if the detector output was low before the opening clock, so the bias edge must come early enough for the anode to cross the skewed inverter's threshold and for the detector output to fall. The plot shows the share of photons, spread evenly over the window, that read 01 as the bias edge moves from 3 ns before the window's opening to past its end. The points come from the drawn core alone with the bias edge driven from the testbench, and the lines from the model in `humgate/collection.py`.
+
+![Photon collection against bias-edge position](collection.png)
+
+The curve is a cliff rather than the gradual fall-off of Fig. 3 of *Effect of the timing of SPAD biasing on a time-gated SPAD array for Raman spectroscopy* (section III.A). The detector output falls only once the anode is within about 1% of full excess bias, so a photon that is read at all sees nearly the full excess bias, and the physical detection law (detection efficiency proportional to excess bias) drops the share by under 1% before the cliff. The bias edge must come 0.8 to 1.8 ns before the window opens. The column's own bias driver brings the edge about 0.3 ns after the trigger, which leaves at least 0.59 ns. Run `make collection` to repeat the sweep.
+
+## Performance
+
+Every row of the specification, with its limit, its worst figure over the five corners (and over the mismatch samples where the row has them), and where the figure comes from. The figures come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 19a9973, 2026-12-20. Extracted means that column_core was simulated from its drawn layout with extracted capacitance, while the bias driver, lead delay, window delay and trim bias were simulated from their schematics with estimated wire loads.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| anode_armed | at most 1.2 ns | 1.024 ns | ss 85 C | extracted |
+| photon_read | at least 16 reads | 16 | every corner | extracted |
+| window_width | 480 to 720 ps | 602.4 to 656.2 ps | tt, ss 85 C | extracted |
+| window_width_mismatch | 480 to 720 ps | 610.5 to 676.4 ps | ss 85 C, 30 samples at each slow corner | extracted |
+| lead | 1.5 to 3.3 ns | 1.869 to 2.585 ns | ff 85 C, ss 0 C | extracted |
+| skew | at most 30 ps | 0.019 ps | ss 85 C | extracted |
+| skew_mismatch | at most 30 ps | 9.43 ps | ss 0 C, 30 samples at each slow corner | extracted |
+| core_skew (drawn core alone) | at most 30 ps | 0.020 ps | ss 0 C | extracted |
+| power | at most 100 uW | 64.9 uW | tt | extracted |
+| main_typical | 32 reads | 32 | tt | extracted |
+| main_corners | 32 reads | 32 | every corner | extracted |
+| model_agreement | at most 25 ps | 6.2 ps | ss 85 C | model against extracted |
+| trim_procedure | 480 to 720 ps | 578.7 to 642.1 ps | tt, ss 85 C | extracted |
+| model_yield (stretch) | at least 99.7% | 100% | both slow corners | model |
+| edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff 0 C | estimate from .noise, schematic timing blocks |
+| opening_shift (own aim, stretch) | at most 30 ps | 33.5 to 57.6 ps, missed | ff 85 C, ss 0 C | extracted |
+
+## Power
+
+The column draws 64.9 uW at tt, 27 C and 1.8 V with a 1 MHz gate rate and no photons, the 9 uW of the reference current included, against the 100 uW of the specification. The largest share is the lead ramp's mirror leg, 19 uA that flow continuously so that the reference node is never kicked. Each detection adds 1.95 to 2.78 pC from the SPAD's excess-bias supply through vss, and all eight pixels firing at once draw up to 8.5 mA.
+
+## Layout
+
+![The drawn column core](column_core_layout.png)
+
+The column core measures 77.0 x 225.0 um. The eight pixels sit at a 25 um pitch, and the open and close trees run as a mirrored pair in a channel to their left, with a vss shield between them. `make doc/column_core_layout.png` renders the picture from the GDS that `make layout` writes.
+
+## Model
+
+`humgate/model.py` gives the window width and position of each pixel against supply, temperature, trim code and mismatch for one process corner, from parameters that the model bench fits to block simulations at that corner. The width of pixel j is
+
+W_j = A / (16 + code) + B + C_j + D + P_j
+
+where A and B come from lead_delay, trim_bias and window_delay simulated together at codes 8 and 24, C_j is the difference of the close and open trees' delays from the drawn core, D is the die's mismatch and P_j the pixel's. Each term is simulated on a grid of 1.62, 1.8 and 1.98 V by 0, 27 and 85 C and interpolated quadratically between. The mismatch sigmas come from fixed-seed mismatch copies of the blocks and of the drawn core. Trim is applied as on a tester, from the mean width of the eight pixels at 27 C and 1.8 V with a measurement error of up to 5 ps.
+
+| Figure | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
+|---|---|---|---|---|---|
+| Width error against the column at the trimmed code, ps | 1.8 | 3.6 | 6.2 | 3.0 | 3.9 |
+| Code, column's trim search / model's own trim | 19 / 19 | 26 / 26 | 26 / 26 | 16 / 17 | 16 / 17 |
+| Die sigma of A / of B at the corner, ps | 327 / 5.0 | 325 / 7.9 | 294 / 11.1 | 374 / 5.5 | 303 / 4.4 |
+| Pixel sigma, ps | 2.9 | 5.7 | 5.2 | 1.8 | 1.9 |
+| Yield of 10,000 drawn dies, % | 100 | 100 | 100 | 100 | 100 |
+| Edge jitter estimate, closing edge / opening edge / width, ps rms | 5.4 / 5.3 / 0.8 | 5.4 / 5.4 / 0.6 | 4.8 / 4.8 / 0.5 | 5.6 / 5.5 / 0.9 | 4.9 / 4.8 / 0.9 |
+| Window lead, model / column, ns | 2.192 / 2.191 | 2.581 / 2.585 | 2.406 / 2.407 | 1.947 / 1.947 | 1.868 / 1.866 |
+
+The edge jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so each ramp is held at its reader's switching point and .noise gives the current noise into it, integrated over the ramp time as a charge error, and the reader's input noise over the ramp's slew. The lead ramp dominates, because it runs at 19 uA for 1.5 ns.
