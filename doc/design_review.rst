@@ -230,11 +230,11 @@ day, which predates F8.
        corner, row trim_procedure.
    * - F8
      - The edge-jitter estimate from .noise put the opening edge at 10.4 ps rms at tt, over
-       the 10 ps stretch row and twice the plan's 5 ps budget. The lead ramp ran on one mirror
+       the 10 ps stretch row and twice the plan's 5 ps budget. The lead_delay ramp ran on one mirror
        of the 5 uA reference for 1.5 ns, and its shot noise set the crossing.
      - minor
-     - The lead's mirror leg is three times the reference diode and its MIM 3.8 x 3.8 um,
+     - The lead_delay mirror leg is three times the reference diode and its MIM 3.8 x 3.8 um,
        which keeps the ramp time and adds 19 uW (``doc/failures/timing-lead-jitter.rst``).
-       The lead now follows the MIM corner more, 1.87 to 2.59 ns against 2.19 to 2.48 ns.
+       The window lead now follows the MIM corner more, 1.87 to 2.59 ns against 2.19 to 2.48 ns.
      - ``model.edge_jitter_ps`` at every corner (stretch row edge_jitter): 4.8 to 5.6 ps.
        Rows lead and power: 1.87 to 2.59 ns and 64.9 uW.

@@ -11,8 +11,8 @@
 #   reader noise   the reader's output noise over its gain at the switching point, a voltage
 #                  at the ramp, so  sigma_t = sigma_v / slew
 #
-# Stages add in quadrature. The opening edge carries the lead ramp alone, the closing edge
-# the lead ramp and both window ramps, and the width only the window ramps, because the
+# Stages add in quadrature. The opening edge carries the lead_delay ramp alone, the closing edge
+# the lead_delay ramp and both window ramps, and the width only the window ramps, because the
 # lead is common to both edges. Unstarved buffers, the clock trees and the flip-flop
 # clocks switch in tens of ps with full drive, and are left out.
 

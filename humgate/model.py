@@ -108,7 +108,7 @@ class WindowModel:
     which it keeps at every condition. The pixels of a real die share the upper tree stages and
     trim takes out their common part, so independent draws overstate the spread a little.
 
-    The lead from the trigger at the driver input to the opening of pixel j's collection
+    The window lead from the trigger at the driver input to the opening of pixel j's collection
     window is
 
         L_j = L + O_j - F_j

@@ -5,7 +5,7 @@ The first edge-jitter estimate from .noise (``humgate/jitter.py``) put the openi
 10.4 ps rms at tt, 9.9 ps at ss 0 C and 9.4 ps at ss 85 C, against the 10 ps stretch row
 and a budget of 5 ps. The two window ramps added under 1 ps.
 
-The lead ramp ran on a single mirror of the 5 uA reference, about 8 uA at the reader's
+The lead_delay ramp ran on a single mirror of the 5 uA reference, about 8 uA at the reader's
 switching point, for 1.5 ns. Its charge error is the leg current's shot noise
 integrated over that time, and at so small a current it came to about 0.5% of the ramp.
 

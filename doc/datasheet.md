@@ -22,7 +22,7 @@ The column is built for a spectrometer in which the Raman photons arrive within 
 
 Between gates the quench switch of every pixel holds its anode at vdd, so the SPAD sits below breakdown. The rising trigger releases the quench and turns on the bias switch, which discharges the anode through a kit poly resistor. The SPAD then has its full excess bias. The bias switch is small and resistive on purpose, following bias plan 3 of *Effect of the timing of SPAD biasing on a time-gated SPAD array for Raman spectroscopy* (sections I and II). An avalanche while the switch is still on lifts the anode above a low-threshold skewed inverter, so the bias can stay on through the whole window and the SPAD is armed long before it.
 
-The lead delay is a MIM ramp discharged by a mirror of the reference, and it opens the window about 2.2 ns after the trigger. The window delay is a current-starved line whose current is mirrored from the reference through the trim legs, and it closes the window about 600 ps later. Two matched binary trees carry both edges to the eight pixels. In each pixel two flip-flops sample the detector output at the two edges. The bias turns off after the closing edge, and the falling trigger quenches every pixel again.
+The lead_delay block is a MIM ramp discharged by a mirror of the reference, and it opens the window about 2.2 ns after the trigger. The window delay is a current-starved line whose current is mirrored from the reference through the trim legs, and it closes the window about 600 ps later. Two matched binary trees carry both edges to the eight pixels. In each pixel two flip-flops sample the detector output at the two edges. The bias turns off after the closing edge, and the falling trigger quenches every pixel again.
 
 | Read (q_open, q_close) | Meaning |
 |---|---|
@@ -157,7 +157,7 @@ Every row of the specification, with its limit, its worst figure over the five c
 
 ## Power
 
-The column draws 64.9 uW at tt, 27 C and 1.8 V with a 1 MHz gate rate and no photons, the 9 uW of the reference current included, against the 100 uW of the specification. The largest share is the lead ramp's mirror leg, 19 uA that flow continuously so that the reference node is never kicked. Each detection adds 1.95 to 2.78 pC from the SPAD's excess-bias supply through vss, and all eight pixels firing at once draw up to 8.5 mA.
+The column draws 64.9 uW at tt, 27 C and 1.8 V with a 1 MHz gate rate and no photons, the 9 uW of the reference current included, against the 100 uW of the specification. The largest share is the lead_delay ramp's mirror leg, 19 uA that flow continuously so that the reference node is never kicked. Each detection adds 1.95 to 2.78 pC from the SPAD's excess-bias supply through vss, and all eight pixels firing at once draw up to 8.5 mA.
 
 ## Layout
 
@@ -183,4 +183,4 @@ where A and B come from lead_delay, trim_bias and window_delay simulated togethe
 | Edge jitter estimate, closing edge / opening edge / width, ps rms | 5.4 / 5.3 / 0.8 | 5.4 / 5.4 / 0.6 | 4.8 / 4.8 / 0.5 | 5.6 / 5.5 / 0.9 | 4.9 / 4.8 / 0.9 |
 | Window lead, model / column, ns | 2.192 / 2.191 | 2.581 / 2.585 | 2.406 / 2.407 | 1.947 / 1.947 | 1.868 / 1.866 |
 
-The edge jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so each ramp is held at its reader's switching point and .noise gives the current noise into it, integrated over the ramp time as a charge error, and the reader's input noise over the ramp's slew. The lead ramp dominates, because it runs at 19 uA for 1.5 ns.
+The edge jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so each ramp is held at its reader's switching point and .noise gives the current noise into it, integrated over the ramp time as a charge error, and the reader's input noise over the ramp's slew. The lead_delay ramp dominates, because it runs at only 19 uA for 1.5 ns, while the window ramps carry about 64 uA for under 0.3 ns.
