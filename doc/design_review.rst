@@ -225,7 +225,8 @@ day, which predates F8.
        what the spectrometer uses, and its widths at the corners stay inside the row. The
        window rows judge the clock-edge difference, so their worst mismatch sample (676 ps)
        would read about 29 ps wider as a scanned window, still under 720 ps. Slow dies with
-       mismatch can reach code 31, the end of the range, under the procedure.
+       mismatch can reach code 31, the end of the range, under the procedure. Wider window
+       sinks bought only one code there (``doc/failures/timing-trim-range.rst``).
      - ``trim_scan.scan_minus_clock_ps_code12`` and ``_code28`` and ``trim_scan.code`` at every
        corner, row trim_procedure.
    * - F8
