@@ -11,8 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
 from humgate import jitter, model  # noqa: E402
-from humgate.column import (PIXELS, TOP_CELL, Column, corner_from_environment, report,  # noqa: E402
-                            run_bench)
+from humgate.column import (PIXELS, TOP_CELL, Column, corner_from_environment, is_extracted,  # noqa: E402
+                            report, run_bench)
 from humgate.measure import MeasurementError, crossing  # noqa: E402
 from humgate.ngspice import Session, SimulationError, user_init_lines  # noqa: E402
 
@@ -279,9 +279,8 @@ class Blocks:
         self.corner = corner
         self.clock = clock
         self.folder = corner["workdir"]
-        with open(corner["netlist"]) as handle:
-            if ".subckt pixel " in handle.read().lower():
-                raise SimulationError("the model bench reads the drawn core's wires, so it needs the extracted core")
+        if not is_extracted(corner["netlist"]):
+            raise SimulationError("the model bench reads the drawn core's wires, so it needs the extracted core")
         capacitance = net_capacitance(corner["netlist"], "column_core", LOAD_NETS.values())
         self.loads = {key: capacitance[net] for key, net in LOAD_NETS.items()}
         self.session = Session(os.path.join(self.folder, "model_blocks.log"), user_init_lines())

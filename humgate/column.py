@@ -37,6 +37,12 @@ def probes(pixel, extracted=True):
     }
 
 
+def is_extracted(netlist):
+    """True when a sign-off netlist holds the drawn core, which is flat, rather than its schematic."""
+    with open(netlist) as handle:
+        return ".subckt pixel " not in handle.read().lower()
+
+
 def top_cell_text():
     """The top cell without its includes, so the leaf netlists come from the sign-off run."""
     with open(TOP_CELL) as handle:
@@ -53,9 +59,7 @@ class Column:
         self.gate_period = gate_period
         self.trigger_high = trigger_high
         self.deck = os.path.join(workdir, "column.sp")
-        with open(netlist) as handle:
-            text = handle.read().lower()
-        self.extracted = ".subckt pixel " not in text
+        self.extracted = is_extracted(netlist)
         self._write(header, netlist, replicas, close_starts_low)
         self.session = Session(os.path.join(workdir, "ngspice.log"), user_init_lines())
         self.session.load(self.deck)

@@ -10,11 +10,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, ROOT)
 
 from humgate import collection  # noqa: E402
-from humgate.column import corner_from_environment, report, run_bench  # noqa: E402
+from humgate.column import PIXELS, corner_from_environment, is_extracted, report, run_bench  # noqa: E402
 from humgate.measure import MeasurementError, crossing, logic_level, value_at  # noqa: E402
 from humgate.ngspice import Session, user_init_lines  # noqa: E402
 
-PIXELS = range(8)
 SPAD = os.path.join(ROOT, "bench", "spad.spice")
 FIXTURE = os.path.join(ROOT, "bench", "collection", "fixture.spice")
 SCHEMATIC_PIXEL = os.path.join(ROOT, "spice", "pixel.spice")
@@ -55,11 +54,6 @@ LEAD_BRACKET = (-0.6e-9, 0.2e-9)
 LEAD_HALVINGS = 10
 THRESHOLD_COARSE = 20e-3
 THRESHOLD_FINE = 1e-3
-
-
-def is_extracted(netlist):
-    with open(netlist) as handle:
-        return ".subckt pixel " not in handle.read().lower()
 
 
 def core_deck(path, header, netlist, extracted):
