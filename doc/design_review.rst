@@ -43,7 +43,7 @@ day, which predates F8.
        and the detector output must be low 0.3 ns before it at every corner.
      - ``anode.det_low_margin_ns`` at every corner, and the no-photon case of
        ``gate_cycle.pixels_correct`` (rows main_typical and main_corners). Met on the
-       extracted core: the detector output is low 0.63 ns before the opening at worst (ss
+       extracted core: the detector output is low 0.59 ns before the opening at worst (ss
        85 C), and 32 of 32 reads are correct at every corner.
    * - R3
      - The photon-to-flip-flop delay (175 to 390 ps) was missing from the timing chain. A
@@ -61,8 +61,8 @@ day, which predates F8.
      - serious
      - The MIM-loaded stages run from an untrimmed mirror leg of the reference, so their
        delay follows the MIM and the reference, with the unstarved share under a third.
-     - ``window.lead_ns`` at every corner (row lead). Met on the extracted core: 2.19 to
-       2.48 ns, and 2.07 to 2.70 ns at the crossed corners (C1, C2).
+     - ``window.lead_ns`` at every corner (row lead). Met on the extracted core: 1.87 to
+       2.59 ns since F8, and 2.07 to 2.70 ns at the crossed corners before F8 (C1, C2).
    * - R5
      - With 80 ps of supply drift and 20 ps sigma, one pixel yields 97.7% and a run of 60
        fixed-seed samples passes with about 25% chance.
