@@ -154,4 +154,4 @@ Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` dra
 
 `make crossed` runs the column and block benches at eighteen crossings of process, supply, temperature and passives that the specification's ranges allow, and `doc/crossed_corners.rst` records the result.
 
-In the CI run behind the results table, `.ci/run` took 1442 s of wall time on 8 cores, of which the spec check of `signoff/humgate.toml` took 1037 s and its two faults 366 s. The longest single runs are the trim scans, 370 to 410 s each (51 to 57 whole-column transients), then the model benches at about 3.5 minutes and the photon benches at about 2.5 minutes.
+In the CI run behind the results table, `.ci/run` took 1442 s of wall time on 8 cores, of which the spec check of `signoff/humgate.toml` took 1037 s and its two faults 366 s. A second clean-clone run on commit ce8e3db, after changes to documents and bench code that moves no figure, gave every figure the same and took 1734 s. The longest single runs are the trim scans, 370 to 410 s each (51 to 57 whole-column transients), then the model benches at about 3.5 minutes and the photon benches at about 2.5 minutes.
