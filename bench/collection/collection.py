@@ -10,7 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, ROOT)
 
 from humgate import collection  # noqa: E402
-from humgate.column import PIXELS, corner_from_environment, is_extracted, report, run_bench  # noqa: E402
+from humgate.column import (PHOTON_RISE, PHOTON_WIDTH, PIXELS, corner_from_environment, is_extracted,  # noqa: E402
+                            report, run_bench)
 from humgate.measure import MeasurementError, crossing, logic_level, value_at  # noqa: E402
 from humgate.ngspice import Session, user_init_lines  # noqa: E402
 
@@ -27,8 +28,6 @@ QUENCH_AT = 0.9e-9
 OPEN_AT = 3.35e-9
 CLOSE_AT = 3.95e-9
 STOP = 4.9e-9
-PHOTON_RISE = 5e-12
-PHOTON_WIDTH = 20e-12
 
 # The first run arms the anode well ahead of the window, with the bias edge soon after the
 # quench release, and lights every pixel near the middle of its window. CLOCK_LAG is the
