@@ -13,6 +13,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 GRID = range(2000, 3201, 20)
 SHOTS = 4000
 
+# 10 ps grid of the fine noisy scan
+FINE_GRID = range(2000, 3201, 10)
+
 # 20 ps grid of the staircase scans, 8 pixels of one shot each
 STAIRCASE_GRID = range(2200, 3101, 20)
 PIXELS = 8
@@ -95,6 +98,16 @@ def scans():
     # counting noise on a nonzero baseline
     files["noisy.csv"] = text(noisy_scan((2305, 2405), (2905, 3005), "0.05", "0.6", seed=7))
 
+    # counting noise at 2000 shots: a 0.4 plateau on a 10 ps grid, a low plateau, unequal edges in both orders
+    files["noisy_0p4.csv"] = text(noisy_scan((2330, 2370), (2930, 2970), 0, "0.4", seed=21, grid=FINE_GRID, shots=2000))
+    files["low_contrast.csv"] = text(noisy_scan((2330, 2370), (2930, 2970), "0.002", "0.051", seed=22, shots=2000))
+    files["noisy_slow_rise.csv"] = text(noisy_scan((2290, 2410), (2930, 2970), "0.002", "0.4", seed=23, shots=2000))
+    files["noisy_slow_fall.csv"] = text(noisy_scan((2330, 2370), (2890, 3010), "0.002", "0.4", seed=24, shots=2000))
+
+    # plateaus of 0.030 and 0.012 on a baseline of 0.002 at 2000 shots, exact counts
+    files["contrast_0p028.csv"] = text(ramp_scan([((2330, 2370), (2930, 2970))], "0.002", "0.030", shots=2000))
+    files["contrast_0p010.csv"] = text(ramp_scan([((2330, 2370), (2930, 2970))], "0.002", "0.012", shots=2000))
+
     # dithered staircase, every pixel's window 2351 to 2953 ps
     staircase = dithered_scan([2351] * PIXELS, [2953] * PIXELS, 20, STAIRCASE_GRID)
     files["staircase.csv"] = text(staircase)
@@ -111,6 +124,7 @@ def scans():
     # no window and two windows
     files["flat.csv"] = text(ramp_scan([((2305, 2405), (2905, 3005))], 0, 0))
     files["noise_only.csv"] = text(noisy_scan((2305, 2405), (2905, 3005), "0.05", "0.05", seed=11))
+    files["noise_only_low.csv"] = text(noisy_scan((2305, 2405), (2905, 3005), "0.026", "0.026", seed=25, shots=2000))
     files["two_windows.csv"] = text(ramp_scan([((2105, 2205), (2405, 2505)), ((2705, 2805), (3005, 3105))], 0, 1))
 
     # garbled rows, one fault a file, in the staircase scan

@@ -8,13 +8,17 @@ python3 tests/cases/scans/make_scans.py
 
 The script writes every file again, and `tests/test_trim_procedure.py` checks that the committed files match it.
 
-The ramp scans have linear edges that start and end between grid points, and they count 4000 shots a point, so every level is an exact count and each 50% point is known exactly. The staircase scans are built as the `trim_scan` bench makes them from ngspice: eight pixels with one shot each, and pixel k's photon comes k/8 of the scan step late. The noisy scans draw their counts from a fixed seed.
+The ramp scans have linear edges that start and end between grid points, and they count 4000 shots a point, so every level is an exact count and each 50% point is known exactly. The staircase scans are built as the `trim_scan` bench makes them from ngspice: eight pixels with one shot each, and pixel k's photon comes k/8 of the scan step late. The noisy scans draw binomial counts, shot by shot, from a fixed seed, and their window runs from 2350 to 2950 ps.
 
 | Files | Contents |
 |---|---|
 | `plateau_*.csv`, `dark_baseline.csv` | Plateaus of 1.0, 0.6 and 0.3, and a plateau of 0.6 on a baseline of 0.1 |
 | `slow_rise.csv`, `slow_fall.csv` | A 200 ps edge against a 40 ps edge, in both orders |
 | `noisy.csv`, `noise_only.csv` | Counting noise on a window, and on a baseline with no window |
+| `noisy_0p4.csv` | A plateau of 0.4 with 40 ps edges at 2000 shots a point, on a 10 ps grid |
+| `noisy_slow_rise.csv`, `noisy_slow_fall.csv` | A 120 ps edge against a 40 ps edge, in both orders, with a 0.4 plateau on a 0.002 baseline at 2000 shots |
+| `low_contrast.csv`, `noise_only_low.csv` | A plateau of 0.051 on a 0.002 baseline at 2000 shots, and a flat 0.026 at 2000 shots |
+| `contrast_0p028.csv`, `contrast_0p010.csv` | Exact counts of plateaus 0.028 and 0.010 above a 0.002 baseline at 2000 shots, 7 and 3.8 counting sigmas of one point |
 | `staircase.csv` | A dithered scan of eight pixels whose window runs from 2351 to 2953 ps |
 | `three_points_*.csv`, `truncated_*.csv`, `starts_inside.csv` | Scans cut at exactly three points below 50% (accepted) and closer (refused) |
 | `flat.csv`, `two_windows.csv` | No window, and two windows |
