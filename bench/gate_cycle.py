@@ -36,7 +36,7 @@ def main():
     code, _, _ = column.trim("gate_cycle", corner["supply"], corner["temperature"])
     report("code", code)
 
-    trigger, opening, closing, delays, armed = column.locate_window("gate_cycle", armed_level=0.1 * corner["vex"])
+    trigger, opening, closing, delays, armed, _ = column.locate_window("gate_cycle", armed_level=0.1 * corner["vex"])
 
     photons = {}
     for pixel in PIXELS:

@@ -3,7 +3,7 @@
 import os
 from collections import namedtuple
 
-from . import measure, trim
+from . import edges, measure, trim
 from .ngspice import Session, SimulationError, user_init_lines
 
 PIXELS = range(8)
@@ -17,11 +17,18 @@ PHOTON_RISE = 5e-12
 PHOTON_WIDTH = 20e-12
 READ_AFTER_TRIGGER = 5.5e-9
 DELAY_PROBE_LEAD = 100e-12
+DETECTOR_LOW_SHARE = 0.1
+EDGE_SETTLE = 1.2e-9
+EDGE_STEP = 4e-12
+EDGE_RESOLUTION = 1e-12
 TRIM_SUPPLY = 1.8
 TRIM_TEMPERATURE = 27.0
 
 # Clock edges, photon-to-flip-flop delays and arming times of every pixel in gate 0
-Window = namedtuple("Window", "trigger opening closing delays armed")
+Window = namedtuple("Window", "trigger opening closing delays armed detector_low")
+
+# Photon times at which each pixel's read changes, with the clock edges of the same gate
+Collection = namedtuple("Collection", "trigger opening closing clock_opening clock_closing probes")
 
 
 def probes(pixel, extracted=True):
@@ -219,21 +226,65 @@ class Column:
         self.set_code(code)
         return code, widths, edges[code]
 
-    def locate_window(self, label, armed_level=None):
-        """Clock edges from a dark gate, then each pixel's detector delay from a photon just before its opening."""
+    def locate_window(self, label, armed_level=None, low_share=DETECTOR_LOW_SHARE):
+        """Clock edges from a dark gate, then each pixel's detector delay from a photon just before its opening.
+
+        The dark gate also gives the time at which each detector output has fallen to low_share
+        of the supply after arming.
+        """
         print(f"{label}: dark gate for the clock edges", flush=True)
+        self.schedule({})
         self.run(gates=1)
         trigger = self.trigger_edge()
         opening, closing = self.clock_edges()
         armed = None
         if armed_level is not None:
             armed = [self.edge(probes(pixel)["anode"], "fall", after=trigger, level=armed_level) for pixel in PIXELS]
+        low = [self.edge(probes(pixel, self.extracted)["det"], "fall", after=trigger, level=low_share * self.supply)
+               for pixel in PIXELS]
 
         print(f"{label}: photons just before the clock opening for the detector delay", flush=True)
         probe = {(pixel, 0): opening[pixel] - DELAY_PROBE_LEAD for pixel in PIXELS}
         self.schedule(probe)
         self.run(gates=1)
-        return Window(trigger, opening, closing, self.detector_delays(probe), armed)
+        return Window(trigger, opening, closing, self.detector_delays(probe), armed, low)
+
+    def edge_reads(self, times, pin, clocks):
+        """Light pixel k at times[k] in one gate; true where its flip-flop on that pin stored a 1.
+
+        The run stops EDGE_SETTLE after the last clock edge, which outlasts the clock-to-pin delay
+        of a photon within a picosecond of the capture point at the slow corners.
+        """
+        self.schedule({(pixel, 0): time for pixel, time in zip(PIXELS, times)})
+        self.run(gates=1, stop=max(clocks) + EDGE_SETTLE)
+        return [self.wave(probes(pixel)[pin])[-1] > self.supply / 2 for pixel in PIXELS]
+
+    def collection_window(self, label, window, offsets=None):
+        """Both edges of every pixel's collection window, found with photons in this run.
+
+        The opening search starts from each pixel's clock edge less its detector delay, less an
+        offset where one is known. The closing search starts from the closing clock less the
+        offset that the opening search found at the same pixel, since both flip-flops take the
+        same detector edge.
+        """
+        counted = [0]
+
+        def probe(pin, clocks):
+            def reads(times):
+                counted[0] += 1
+                return self.edge_reads(times, pin, clocks)
+            return reads
+
+        offsets = [0.0] * len(window.opening) if offsets is None else offsets
+        estimates = [clock - delay - offset for clock, delay, offset in zip(window.opening, window.delays, offsets)]
+        opening = edges.middles(edges.search(probe("q_open", window.opening), estimates,
+                                             EDGE_STEP, EDGE_RESOLUTION))
+        found = [clock - edge for clock, edge in zip(window.opening, opening)]
+        estimates = [clock - offset for clock, offset in zip(window.closing, found)]
+        closing = edges.middles(edges.search(probe("q_close", window.closing), estimates,
+                                             EDGE_STEP, EDGE_RESOLUTION))
+        print(f"{label}: collection window found in {counted[0]} transients", flush=True)
+        return Collection(window.trigger, opening, closing, window.opening, window.closing, counted[0])
 
     def reads(self, gate):
         """Flip-flop pair of every pixel, read before the next gate opens."""

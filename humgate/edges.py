@@ -1,0 +1,73 @@
+"""Collection-window edge search"""
+
+from collections import namedtuple
+
+# Photon times that bracket one pixel's edge: early reads on the early side, late beyond it
+Bracket = namedtuple("Bracket", "early late")
+
+
+class EdgeSearchError(ValueError):
+    pass
+
+
+def search(probe, estimates, step, resolution, probes=12, reach=None):
+    """Find the photon time at which every pixel's read changes, all pixels in parallel.
+
+    probe(times) lights pixel k at times[k] and returns one flag a pixel, true where the photon
+    read on the early side of that pixel's edge. Each pixel starts at its estimate, walks out
+    in doubling steps until its read changes, then halves its bracket to the resolution. A pixel
+    that has converged keeps a photon at the middle of its bracket, so every probe lights every
+    pixel alike. Returns one Bracket a pixel.
+    """
+    estimates = list(estimates)
+    if not estimates:
+        raise EdgeSearchError("no pixels to search")
+    if not step > 0 or not resolution > 0:
+        raise EdgeSearchError("the step and the resolution must be positive")
+    reach = 64 * step if reach is None else reach
+
+    early = [None] * len(estimates)
+    late = [None] * len(estimates)
+    reaches = [step] * len(estimates)
+    times = list(estimates)
+
+    for count in range(1, probes + 1):
+        flags = list(probe(list(times)))
+        if len(flags) != len(times):
+            raise EdgeSearchError(f"the probe returned {len(flags)} reads for {len(times)} pixels")
+
+        # narrow each bracket with its read
+        for pixel, flag in enumerate(flags):
+            if not isinstance(flag, bool):
+                raise EdgeSearchError(f"pixel {pixel}: read {flag!r} is not a flag")
+            if early[pixel] is not None and late[pixel] is not None and late[pixel] - early[pixel] <= resolution:
+                continue
+            if flag:
+                early[pixel] = times[pixel]
+            else:
+                late[pixel] = times[pixel]
+
+        # place the next photons
+        for pixel in range(len(times)):
+            if early[pixel] is None or late[pixel] is None:
+                known = early[pixel] if late[pixel] is None else late[pixel]
+                if abs(known - estimates[pixel]) > reach:
+                    raise EdgeSearchError(f"pixel {pixel}: no change of read within {reach:g} of its estimate")
+                times[pixel] = known + reaches[pixel] if late[pixel] is None else known - reaches[pixel]
+                reaches[pixel] *= 2
+            else:
+                times[pixel] = (early[pixel] + late[pixel]) / 2
+
+        if all(early[pixel] is not None and late[pixel] is not None and late[pixel] - early[pixel] <= resolution
+               for pixel in range(len(times))):
+            return [Bracket(early[pixel], late[pixel]) for pixel in range(len(times))]
+
+    open_pixels = [pixel for pixel in range(len(times))
+                   if early[pixel] is None or late[pixel] is None or late[pixel] - early[pixel] > resolution]
+    raise EdgeSearchError(f"pixels {open_pixels} not within {resolution:g} after {probes} probes")
+
+
+def middles(brackets):
+    """Middle of each bracket, the edge to within half the resolution."""
+    return [(bracket.early + bracket.late) / 2 for bracket in brackets]
+
