@@ -10,7 +10,8 @@ from humgate.column import PIXELS, Column, corner_from_environment, probes, repo
 
 CASES = ("none", "early", "inside", "late")
 EXPECTED = {"none": (0, 0), "early": (1, 1), "inside": (0, 1), "late": (0, 0)}
-GATE_PERIOD = 40e-9
+GATE_PERIOD = 20e-9
+TRIGGER_HIGH = 10e-9
 LATE_AFTER_CLOSE = 300e-12
 
 
@@ -32,7 +33,8 @@ def photon_times(armed, opening, closing, delays):
 
 def main():
     corner = corner_from_environment()
-    column = Column(corner["workdir"], corner["header"], corner["netlist"], gates=5, gate_period=GATE_PERIOD)
+    column = Column(corner["workdir"], corner["header"], corner["netlist"], gates=5, gate_period=GATE_PERIOD,
+                    trigger_high=TRIGGER_HIGH)
     code, _, _ = column.trim("gate_cycle", corner["supply"], corner["temperature"])
     report("code", code)
 

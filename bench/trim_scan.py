@@ -10,20 +10,21 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from humgate.column import (PIXELS, ROOT, TRIM_SUPPLY, TRIM_TEMPERATURE, Column,  # noqa: E402
+from humgate.column import (EDGE_SETTLE, PIXELS, ROOT, TRIM_SUPPLY, TRIM_TEMPERATURE, Column,  # noqa: E402
                             corner_from_environment, fail, report, run_bench)
+from humgate.measure import spread  # noqa: E402
 
-# The codes bracket the 16 to 28 that the window bench chooses over the corners and slow samples.
+# The codes bracket those that the window bench chooses over the corners and slow samples.
 SCAN_CODES = (12, 28)
-STEP_PS = 40
-DARK_POINTS = 4
+STEP_PS = 60
+DARK_POINTS = 3
 EXTRA_POINTS = 6
 SCAN_LINE = re.compile(r"^code (\d+): rising (\S+) ps, falling (\S+) ps, width (\S+) ps")
 CODE_LINE = re.compile(r"^code = (\d+)$")
 
 
 def scan_delays(openings, closings, step=STEP_PS):
-    """Delays on a grid of whole steps from the trigger, with four dark points beyond each side.
+    """Delays on a grid of whole steps from the trigger, with DARK_POINTS dark points beyond each side.
 
     openings and closings are the pixels' collection-window edges in ps after the trigger,
     as the clock edges and the photon-to-flip-flop delay place them.
@@ -33,15 +34,20 @@ def scan_delays(openings, closings, step=STEP_PS):
     return [index * step for index in range(first, last + 1)]
 
 
-def scan_point(column, trigger, delay, step=STEP_PS):
-    """Hits of one gate with pixel k's photon k/8 of a step after the scan delay."""
+def scan_point(column, trigger, closing, delay, step=STEP_PS):
+    """Hits of one gate with pixel k's photon k/8 of a step after the scan delay.
+
+    The gate runs until EDGE_SETTLE after the last closing clock, when both flip-flops of every
+    pixel have settled, and a hit is a pixel that stored 01 there.
+    """
     photons = {(pixel, 0): trigger + (delay + pixel * step / len(PIXELS)) * 1e-12 for pixel in PIXELS}
     column.schedule(photons)
-    column.run(gates=1)
-    return sum(read == (0, 1) for read in column.reads(0))
+    stop = max(closing) + EDGE_SETTLE
+    column.run(gates=1, stop=stop)
+    return sum(read == (0, 1) for read in column.reads_at(stop))
 
 
-def scan(column, trigger, code, delays, step=STEP_PS):
+def scan(column, trigger, closing, code, delays, step=STEP_PS):
     """Rows of a scan over the delays, extended by whole steps until its outer points read no hit.
 
     The flip-flops capture some picoseconds after their clock edges, so the window that the
@@ -50,7 +56,7 @@ def scan(column, trigger, code, delays, step=STEP_PS):
     hits = {}
 
     def measure(delay):
-        hits[delay] = scan_point(column, trigger, delay, step)
+        hits[delay] = scan_point(column, trigger, closing, delay, step)
         print(f"trim_scan: code {code} delay {delay} ps: {hits[delay]} of {len(PIXELS)} hits", flush=True)
 
     for delay in delays:
@@ -140,27 +146,29 @@ def main():
               f"scan {delays[0]} to {delays[-1]} ps in {len(delays)} points", flush=True)
 
         # scan the photon delay across the window
-        rows = scan(column, window.trigger, code, delays)
+        rows = scan(column, window.trigger, closing, code, delays)
         runs += len(rows)
         paths[code] = os.path.join(corner["workdir"], f"scan_code{code}.csv")
         write_scan(paths[code], rows)
 
     code, scan_widths = run_procedure(paths)
 
-    # run the returned code at the corner
-    print(f"trim_scan: dark gate at code {code}, {corner['supply']} V and {corner['temperature']:g} C", flush=True)
-    column.schedule({})
+    # find the collection window at the corner with the returned code
+    print(f"trim_scan: code {code} at {corner['supply']} V and {corner['temperature']:g} C", flush=True)
     column.set_conditions(corner["supply"], corner["temperature"])
     column.set_code(code)
-    column.run(gates=1)
-    runs += 1
-    opening, closing = column.clock_edges()
+    at_corner = column.locate_window("trim_scan")
+    found = column.collection_window("trim_scan", at_corner)
+    runs += 2 + found.probes
     print(f"trim_scan: {runs} transients in {time.monotonic() - started:.0f} s; figures from the column "
           f"with its core from the {source}", flush=True)
 
     report("code", code)
     for pixel in PIXELS:
-        report("width_ps", (closing[pixel] - opening[pixel]) * 1e12)
+        report("width_ps", (found.closing[pixel] - found.opening[pixel]) * 1e12)
+    for pixel in PIXELS:
+        report("clock_width_ps", (at_corner.closing[pixel] - at_corner.opening[pixel]) * 1e12)
+    report("skew_ps", max(spread(found.opening), spread(found.closing)) * 1e12)
     for scan_code in SCAN_CODES:
         report(f"scan_width_ps_code{scan_code}", scan_widths[scan_code])
         report(f"clock_width_ps_code{scan_code}", clock_widths[scan_code])

@@ -18,9 +18,18 @@ PHOTON_WIDTH = 20e-12
 READ_AFTER_TRIGGER = 5.5e-9
 DELAY_PROBE_LEAD = 100e-12
 DETECTOR_LOW_SHARE = 0.1
+DARK_STOP = TRIGGER_DELAY + 5e-9
+DELAY_PROBE_STOP = 0.5e-9
 EDGE_SETTLE = 1.2e-9
-EDGE_STEP = 4e-12
+EDGE_STEP = 1e-12
 EDGE_RESOLUTION = 1e-12
+SHARED_SPAN = 16e-12
+
+# First guesses of the collection-window edges against the clock edges less the detector delay.
+# At 27 C and 1.8 V and at ss 0 C 1.62 V the closing edge sat 28 to 29 ps after its clock less the
+# delay, and the opening edge within 10 ps of its own.
+OPENING_OFFSET = 4e-12
+CLOSING_OFFSET = 28e-12
 TRIM_SUPPLY = 1.8
 TRIM_TEMPERATURE = 27.0
 
@@ -73,6 +82,7 @@ class Column:
         self.supply = None
         self.temperature = None
         self.waves = {}
+        self.transients = 0
 
     def trigger_time(self, gate):
         return TRIGGER_DELAY + gate * self.gate_period
@@ -169,6 +179,7 @@ class Column:
         if stop is None:
             stop = (gates - 1) * self.gate_period + TRIGGER_DELAY + READ_AFTER_TRIGGER + 0.5e-9
         self.session.checked(f"tran 10p {stop:g} 0 20p")
+        self.transients += 1
         self.waves = {"time": self.session.vector("time")}
 
     def wave(self, name):
@@ -201,7 +212,7 @@ class Column:
     def window_width(self, code):
         """Mean clock-edge difference over the pixels in one dark gate at a code."""
         self.set_code(code)
-        self.run(gates=1)
+        self.run(gates=1, stop=DARK_STOP)
         opening, closing = self.clock_edges()
         width = sum(close - open_ for open_, close in zip(opening, closing)) / len(opening)
         return width, opening, closing
@@ -234,7 +245,7 @@ class Column:
         """
         print(f"{label}: dark gate for the clock edges", flush=True)
         self.schedule({})
-        self.run(gates=1)
+        self.run(gates=1, stop=DARK_STOP)
         trigger = self.trigger_edge()
         opening, closing = self.clock_edges()
         armed = None
@@ -246,7 +257,7 @@ class Column:
         print(f"{label}: photons just before the clock opening for the detector delay", flush=True)
         probe = {(pixel, 0): opening[pixel] - DELAY_PROBE_LEAD for pixel in PIXELS}
         self.schedule(probe)
-        self.run(gates=1)
+        self.run(gates=1, stop=max(opening) + DELAY_PROBE_STOP)
         return Window(trigger, opening, closing, self.detector_delays(probe), armed, low)
 
     def edge_reads(self, times, pin, clocks):
@@ -259,13 +270,12 @@ class Column:
         self.run(gates=1, stop=max(clocks) + EDGE_SETTLE)
         return [self.wave(probes(pixel)[pin])[-1] > self.supply / 2 for pixel in PIXELS]
 
-    def collection_window(self, label, window, offsets=None):
+    def collection_window(self, label, window, opening_offset=OPENING_OFFSET, closing_offset=CLOSING_OFFSET):
         """Both edges of every pixel's collection window, found with photons in this run.
 
-        The opening search starts from each pixel's clock edge less its detector delay, less an
-        offset where one is known. The closing search starts from the closing clock less the
-        offset that the opening search found at the same pixel, since both flip-flops take the
-        same detector edge.
+        Photons spread over SHARED_SPAN about each pixel's clock edge less its detector delay, plus
+        the offset given for that edge, place the pixels' common offset first, and each pixel's
+        own search starts from there. Returns the edges with the number of transients that they took.
         """
         counted = [0]
 
@@ -275,20 +285,22 @@ class Column:
                 return self.edge_reads(times, pin, clocks)
             return reads
 
-        offsets = [0.0] * len(window.opening) if offsets is None else offsets
-        estimates = [clock - delay - offset for clock, delay, offset in zip(window.opening, window.delays, offsets)]
-        opening = edges.middles(edges.search(probe("q_open", window.opening), estimates,
-                                             EDGE_STEP, EDGE_RESOLUTION))
-        found = [clock - edge for clock, edge in zip(window.opening, opening)]
-        estimates = [clock - offset for clock, offset in zip(window.closing, found)]
-        closing = edges.middles(edges.search(probe("q_close", window.closing), estimates,
-                                             EDGE_STEP, EDGE_RESOLUTION))
+        found = []
+        for pin, clocks, offset in (("q_open", window.opening, opening_offset),
+                                    ("q_close", window.closing, closing_offset)):
+            estimates = [clock - delay for clock, delay in zip(clocks, window.delays)]
+            offset, _ = edges.shared_offset(probe(pin, clocks), estimates, offset, SHARED_SPAN)
+            estimates = [estimate + offset for estimate in estimates]
+            found.append(edges.middles(edges.search(probe(pin, clocks), estimates, EDGE_STEP, EDGE_RESOLUTION)))
         print(f"{label}: collection window found in {counted[0]} transients", flush=True)
-        return Collection(window.trigger, opening, closing, window.opening, window.closing, counted[0])
+        return Collection(window.trigger, found[0], found[1], window.opening, window.closing, counted[0])
 
     def reads(self, gate):
         """Flip-flop pair of every pixel, read before the next gate opens."""
-        instant = self.trigger_time(gate) + READ_AFTER_TRIGGER
+        return self.reads_at(self.trigger_time(gate) + READ_AFTER_TRIGGER)
+
+    def reads_at(self, instant):
+        """Flip-flop pair of every pixel at one instant."""
         return [(self.level(probes(pixel)["q_open"], instant), self.level(probes(pixel)["q_close"], instant))
                 for pixel in PIXELS]
 

@@ -25,6 +25,8 @@ def search(probe, estimates, step, resolution, probes=12, reach=None):
     if not step > 0 or not resolution > 0:
         raise EdgeSearchError("the step and the resolution must be positive")
     reach = 64 * step if reach is None else reach
+    # allow for rounding, since brackets are differences of absolute times
+    limit = resolution * (1 + 1e-9)
 
     early = [None] * len(estimates)
     late = [None] * len(estimates)
@@ -40,7 +42,7 @@ def search(probe, estimates, step, resolution, probes=12, reach=None):
         for pixel, flag in enumerate(flags):
             if not isinstance(flag, bool):
                 raise EdgeSearchError(f"pixel {pixel}: read {flag!r} is not a flag")
-            if early[pixel] is not None and late[pixel] is not None and late[pixel] - early[pixel] <= resolution:
+            if early[pixel] is not None and late[pixel] is not None and late[pixel] - early[pixel] <= limit:
                 continue
             if flag:
                 early[pixel] = times[pixel]
@@ -58,12 +60,12 @@ def search(probe, estimates, step, resolution, probes=12, reach=None):
             else:
                 times[pixel] = (early[pixel] + late[pixel]) / 2
 
-        if all(early[pixel] is not None and late[pixel] is not None and late[pixel] - early[pixel] <= resolution
+        if all(early[pixel] is not None and late[pixel] is not None and late[pixel] - early[pixel] <= limit
                for pixel in range(len(times))):
             return [Bracket(early[pixel], late[pixel]) for pixel in range(len(times))]
 
     open_pixels = [pixel for pixel in range(len(times))
-                   if early[pixel] is None or late[pixel] is None or late[pixel] - early[pixel] > resolution]
+                   if early[pixel] is None or late[pixel] is None or late[pixel] - early[pixel] > limit]
     raise EdgeSearchError(f"pixels {open_pixels} not within {resolution:g} after {probes} probes")
 
 
@@ -71,3 +73,37 @@ def middles(brackets):
     """Middle of each bracket, the edge to within half the resolution."""
     return [(bracket.early + bracket.late) / 2 for bracket in brackets]
 
+
+
+def shared_offset(probe, estimates, centre, span, passes=4):
+    """Offset of the pixels' edges from their estimates, taken as one, from photons spread over a span.
+
+    Pixel k's photon comes at its estimate plus the k-th of evenly spaced points across the span
+    about centre, and the count of early reads places the offset within half a spacing, as the
+    summed hits of a tester's scan place an edge. A count of none or all moves the span on by
+    its width less one spacing, so that an edge between two spans is still found. Returns the offset and the spacing.
+    """
+    estimates = list(estimates)
+    count = len(estimates)
+    if not count:
+        raise EdgeSearchError("no pixels to search")
+    if not span > 0:
+        raise EdgeSearchError("the span must be positive")
+    spacing = span / count
+
+    for _ in range(passes):
+        offsets = [centre - span / 2 + (pixel + 0.5) * spacing for pixel in range(count)]
+        flags = list(probe([estimate + offset for estimate, offset in zip(estimates, offsets)]))
+        if len(flags) != count:
+            raise EdgeSearchError(f"the probe returned {len(flags)} reads for {count} pixels")
+        for pixel, flag in enumerate(flags):
+            if not isinstance(flag, bool):
+                raise EdgeSearchError(f"pixel {pixel}: read {flag!r} is not a flag")
+        early = sum(flags)
+        if early == 0:
+            centre -= span - spacing
+        elif early == count:
+            centre += span - spacing
+        else:
+            return centre - span / 2 + early * spacing, spacing
+    raise EdgeSearchError(f"no edge within {passes} spans of {span:g} about the estimates")

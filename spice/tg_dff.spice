@@ -22,9 +22,9 @@ xmin_p d clki master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * master latch
-* Twice the slave's widths, so the fixed loads on the loop (input gate, slave
-* gate, wire) weigh less and a metastable state resolves faster than with the
-* slave's sizes.
+* Twice the slave's widths, and four times its PMOS width in the forward
+* inverter, so the fixed loads on the loop (input gate, slave gate, wire) weigh
+* less and a metastable state resolves faster than with the slave's sizes.
 xm1n master_b master vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1p master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15

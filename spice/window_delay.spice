@@ -13,12 +13,14 @@
 xfeed1_switch ramp1 win_open feed1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfeed1 feed1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xsink1_switch ramp1 win_open sink1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* about 60 uA at code 16, 1 um long for matching
+* about 66 uA at code 16, 1 um long for matching
+* 4.62 um puts the slow dies near code 25 when trimmed on the window that photons see,
+* which is 20 to 30 ps wider than the clock edges, so two codes of headroom stay at the top.
 * The sinks copy a 16 um long diode, so their current ratio rests on threshold roll-off
 * and drain-induced barrier lowering as much as on geometry. Trim at 27 C and 1.8 V takes
 * out the ratio's process shift. What is left is its drift with supply and temperature,
 * which the window bench measures from the trim point at every corner.
-xsink1 sink1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=8 ad=0.609 as=0.761 pd=6.52 ps=8.15
+xsink1 sink1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.62 l=1 nf=8 ad=0.670 as=0.837 pd=7.17 ps=8.97
 * sized with the second ramp for about 640 ps at code 16
 xramp1_cap ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 
@@ -33,7 +35,7 @@ xedge1_p edge1 ramp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 a
 xfeed2_switch ramp2 edge1 feed2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfeed2 feed2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xsink2_switch ramp2 edge1 sink2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsink2 sink2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=8 ad=0.609 as=0.761 pd=6.52 ps=8.15
+xsink2 sink2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.62 l=1 nf=8 ad=0.670 as=0.837 pd=7.17 ps=8.97
 * The driver gate below, about 50 fF, is most of this node's capacitance and the
 * 2 fF MIM only a small part. The second ramp is timed by that gate, whose process
 * shift trim takes out with the rest of the line.

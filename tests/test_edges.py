@@ -2,7 +2,7 @@
 
 import pytest
 
-from humgate.edges import EdgeSearchError, search, middles
+from humgate.edges import EdgeSearchError, middles, search, shared_offset
 
 
 def threshold_probe(edges, calls=None):
@@ -21,7 +21,7 @@ def test_known_edges_in_picoseconds():
     brackets = search(threshold_probe(edges), estimates, 4e-12, 1e-12)
     for edge, bracket, middle in zip(edges, brackets, middles(brackets)):
         assert bracket.early < edge <= bracket.late
-        assert bracket.late - bracket.early <= 1e-12
+        assert bracket.late - bracket.early <= 1e-12 * (1 + 1e-9)
         assert abs(middle - edge) <= 0.5e-12
 
 
@@ -68,3 +68,28 @@ def test_empty_or_bad_settings_fail():
         search(threshold_probe([1.0]), [0.0], 0.0, 1.0)
     with pytest.raises(EdgeSearchError):
         search(threshold_probe([1.0]), [0.0], 4.0, -1.0)
+
+
+def test_shared_offset_known_answer():
+    estimates = [1000.0 + 10 * pixel for pixel in range(8)]
+    for offset in (-13.0, 7.0, 29.5):
+        edges = [estimate + offset for estimate in estimates]
+        print(f"shared offset of {offset} ps from a span of 32 ps about 4 ps")
+        found, spacing = shared_offset(threshold_probe(edges), estimates, 4.0, 32.0)
+        assert spacing == 4.0
+        assert abs(found - offset) <= spacing / 2
+
+
+def test_shared_offset_of_unequal_edges_in_both_orders():
+    estimates = [0.0] * 8
+    for edges in ([-6, -4, -2, 0, 2, 4, 6, 8], [8, 6, 4, 2, 0, -2, -4, -6]):
+        found, spacing = shared_offset(threshold_probe(edges), estimates, 0.0, 32.0)
+        # the count places the median of the pixels' offsets
+        assert abs(found - 1.0) <= spacing
+
+
+def test_shared_offset_fails_without_an_edge():
+    with pytest.raises(EdgeSearchError, match="no edge"):
+        shared_offset(threshold_probe([1e6] * 8), [0.0] * 8, 0.0, 32.0, passes=3)
+    with pytest.raises(EdgeSearchError, match="not a flag"):
+        shared_offset(lambda times: [None] * len(times), [0.0] * 8, 0.0, 32.0)

@@ -7,7 +7,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
-from humgate.column import Column, corner_from_environment, probes, report, run_bench  # noqa: E402
+from humgate.column import (CLOSING_OFFSET, OPENING_OFFSET, Column, corner_from_environment,  # noqa: E402
+                            probes, report, run_bench)
 
 LIT = 0
 DARK = 1
@@ -16,12 +17,16 @@ DARK = 1
 def main():
     corner = corner_from_environment()
     column = Column(corner["workdir"], corner["header"], corner["netlist"])
-    code, _, (opening, closing) = column.trim("gate", corner["supply"], corner["temperature"])
+    code, _, _ = column.trim("gate", corner["supply"], corner["temperature"])
     report("code", code)
+
+    # place the photon from the clock edges and detector delay at this corner
+    window = column.locate_window("gate")
+    opening, closing = window.opening, window.closing
+    photon = (opening[LIT] + closing[LIT] + OPENING_OFFSET + CLOSING_OFFSET) / 2 - window.delays[LIT]
 
     # light pixel 0 mid-window and leave pixel 1 dark
     print("gate: one gate with a photon mid-window in pixel 0", flush=True)
-    photon = (opening[LIT] + closing[LIT]) / 2
     column.schedule({(LIT, 0): photon})
     column.run()
 
