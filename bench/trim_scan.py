@@ -42,9 +42,8 @@ def scan_point(column, trigger, closing, delay, step=STEP_PS):
     """
     photons = {(pixel, 0): trigger + (delay + pixel * step / len(PIXELS)) * 1e-12 for pixel in PIXELS}
     column.schedule(photons)
-    stop = max(closing) + EDGE_SETTLE
-    column.run(gates=1, stop=stop)
-    return sum(read == (0, 1) for read in column.reads_at(stop))
+    column.run(gates=1, stop=max(closing) + EDGE_SETTLE)
+    return sum(read == (0, 1) for read in column.reads_at(column.wave("time")[-1]))
 
 
 def scan(column, trigger, closing, code, delays, step=STEP_PS):
