@@ -15,7 +15,11 @@ from humgate.measure import MeasurementError, spread  # noqa: E402
 SPAD = os.path.join(os.path.dirname(os.path.abspath(__file__)), "spad.spice")
 
 # The dark gate and the delay probe end once the closing flip-flops have settled.
-GATE_STOP = 4.2e-9
+GATE_STOP = 4.6e-9
+
+# The closing flip-flop captures about 20 ps later than the opening one, from the detector
+# edge of the same photon, so its search starts there.
+CLOSING_LAG = 20e-12
 
 # Spreads over the pixels in seconds, the larger of the two, and each pixel's width
 Skew = namedtuple("Skew", "worst opening closing widths")
@@ -38,18 +42,20 @@ xsecond_p out middle vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15
 .ends edge_driver
 
 * release the quench, then turn on the bias
-vquench quench_source 0 pwl(0 0 0.3n 0 0.4n {vdd})
+vquench quench_source 0 pwl(0 0 0.1n 0 0.2n {vdd})
 rquench quench_source quench_in 200
 xquench_driver quench_in quench_b vdd 0 edge_driver wn=4 wp=12
-vbias bias_source 0 pwl(0 0 0.6n 0 0.7n {vdd})
+vbias bias_source 0 pwl(0 0 0.4n 0 0.5n {vdd})
 rbias bias_source bias_in 200
 xbias_driver bias_in bias vdd 0 edge_driver wn=6 wp=24
 
 * open and close the window 600 ps apart
-vopen open_source 0 pwl(0 0 2n 0 2.1n {vdd})
+* The opening source edge comes 2.6 ns after the bias source edge. Every detector output is
+* then low over half a nanosecond before the opening clock at the slow corners, as in the column.
+vopen open_source 0 pwl(0 0 3n 0 3.1n {vdd})
 ropen open_source open_in 200
 xopen_driver open_in win_open vdd 0 edge_driver
-vclose close_source 0 pwl(0 0 2.6n 0 2.7n {vdd})
+vclose close_source 0 pwl(0 0 3.6n 0 3.7n {vdd})
 rclose close_source close_in 200
 xclose_driver close_in win_close vdd 0 edge_driver
 """
@@ -130,7 +136,7 @@ def main():
 
     # find the clock edges, the detector delays and both window edges
     window = core.locate_window("core")
-    collection = core.collection_window("core", window)
+    collection = core.collection_window("core", window, closing_lag=CLOSING_LAG)
     transients = 2 + collection.probes
 
     # report the collection window and the clock pins
@@ -146,6 +152,7 @@ def main():
     report("skew_open_ps", skew.opening * 1e12)
     report("skew_close_ps", skew.closing * 1e12)
     report("clock_skew_ps", clocks.worst * 1e12)
+    report("det_low_margin_ns", min(clock - low for clock, low in zip(window.opening, window.detector_low)) * 1e9)
     for width in skew.widths:
         report("width_ps", width * 1e12)
     report("transients", transients)

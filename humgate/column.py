@@ -259,13 +259,14 @@ class Column:
         self.run(gates=1, stop=max(clocks) + EDGE_SETTLE)
         return [self.wave(probes(pixel)[pin])[-1] > self.supply / 2 for pixel in PIXELS]
 
-    def collection_window(self, label, window, offsets=None):
+    def collection_window(self, label, window, offsets=None, closing_lag=0.0):
         """Both edges of every pixel's collection window, found with photons in this run.
 
         The opening search starts from each pixel's clock edge less its detector delay, less an
         offset where one is known. The closing search starts from the closing clock less the
         offset that the opening search found at the same pixel, since both flip-flops take the
-        same detector edge.
+        same detector edge, and closing_lag later where the closing flip-flop is known to capture
+        later than the opening one.
         """
         counted = [0]
 
@@ -280,7 +281,7 @@ class Column:
         opening = edges.middles(edges.search(probe("q_open", window.opening), estimates,
                                              EDGE_STEP, EDGE_RESOLUTION))
         found = [clock - edge for clock, edge in zip(window.opening, opening)]
-        estimates = [clock - offset for clock, offset in zip(window.closing, found)]
+        estimates = [clock - offset + closing_lag for clock, offset in zip(window.closing, found)]
         closing = edges.middles(edges.search(probe("q_close", window.closing), estimates,
                                              EDGE_STEP, EDGE_RESOLUTION))
         print(f"{label}: collection window found in {counted[0]} transients", flush=True)

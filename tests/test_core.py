@@ -5,6 +5,7 @@ import os
 
 import pytest
 
+from humgate.column import Column, Window
 from humgate.measure import MeasurementError
 
 PATH = os.path.join(os.path.dirname(os.path.dirname(__file__)), "bench", "core.py")
@@ -59,3 +60,78 @@ def test_garbled_edges_fail():
         opening[3] = bad
         with pytest.raises(MeasurementError, match="not a time"):
             core_bench.window_skew(opening, CLOSING)
+
+
+def threshold_column(opening_edges, closing_edges):
+    """A column whose flip-flops read 1 for a photon before their pixel's edge, counting its transients."""
+    column = Column.__new__(Column)
+    column.transients = []
+
+    def edge_reads(times, pin, clocks):
+        column.transients.append(pin)
+        edges = opening_edges if pin == "q_open" else closing_edges
+        return [time < edge for time, edge in zip(times, edges)]
+
+    column.edge_reads = edge_reads
+    return column
+
+
+def window_of(opening, closing, delays):
+    return Window(0.0, opening, closing, delays, None, None)
+
+
+def test_collection_window_finds_known_edges():
+    print("eight pixels with the closing edge 22 ps after the closing clock less the opening offset")
+    clocks = [2.500e-9 + pixel * 1.5e-12 for pixel in range(8)]
+    closing_clocks = [clock + 600e-12 for clock in clocks]
+    delays = [250e-12 - pixel * 2e-12 for pixel in range(8)]
+    opening_edges = [clock - delay + 3.3e-12 for clock, delay in zip(clocks, delays)]
+    closing_edges = [clock - delay + 25.3e-12 for clock, delay in zip(closing_clocks, delays)]
+    window = window_of(clocks, closing_clocks, delays)
+
+    plain = threshold_column(opening_edges, closing_edges)
+    found = plain.collection_window("test", window)
+    for edge, middle in zip(opening_edges + closing_edges, found.opening + found.closing):
+        assert middle == pytest.approx(edge, abs=0.5e-12)
+    assert found.probes == len(plain.transients)
+
+    lagged = threshold_column(opening_edges, closing_edges)
+    again = lagged.collection_window("test", window, closing_lag=20e-12)
+    for edge, middle in zip(closing_edges, again.closing):
+        assert middle == pytest.approx(edge, abs=0.5e-12)
+    print(f"closing search in {plain.transients.count('q_close')} transients without the lag, "
+          f"{lagged.transients.count('q_close')} with it")
+    assert lagged.transients.count("q_close") < plain.transients.count("q_close")
+
+    # a lag of the wrong sign starts the search 40 ps off, which costs transients
+    wrong = threshold_column(opening_edges, closing_edges)
+    wrong.collection_window("test", window, closing_lag=-20e-12)
+    assert wrong.transients.count("q_close") > lagged.transients.count("q_close")
+
+
+def test_core_deck_wraps_the_core_and_lights_every_anode(tmp_path):
+    print("core deck written for an extracted netlist")
+    core = core_bench.Core.__new__(core_bench.Core)
+    core.workdir = str(tmp_path)
+    core.extracted = True
+    core.gates = 1
+    core.gate_period = 40e-9
+    core._write("header.spice", "column_core.spice", False, False)
+    deck = (tmp_path / "core.sp").read_text()
+    assert deck.splitlines()[0] == "column core collection window"
+    assert "xcore win_open win_close quench_b bias anode0" in deck
+    assert "vdd 0 core_bench" in deck
+    for pixel in range(8):
+        assert f"xspad{pixel} anode{pixel} cathode photon{pixel} spad" in deck
+        assert f"vphoton{pixel} photon{pixel} 0 pwl(" in deck
+        assert f"v(xdut.xcore.xpix{pixel}_det)" in deck
+        assert f"v(xdut.xcore.clk_close{pixel})" in deck
+        assert f"cq_open{pixel} q_open{pixel} 0 20f" in deck
+
+
+def test_core_deck_refuses_column_options(tmp_path):
+    core = core_bench.Core.__new__(core_bench.Core)
+    core.workdir = str(tmp_path)
+    core.extracted = True
+    with pytest.raises(MeasurementError):
+        core._write("header.spice", "column_core.spice", True, False)
