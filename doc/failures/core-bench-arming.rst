@@ -14,6 +14,8 @@ photon arrived.
 The drivers, source resistances and edge rates are unchanged. The quench and bias source
 edges now come 0.2 ns earlier, and the window source edges 1.0 ns later, so the opening
 source edge is 2.6 ns after the bias source edge. The detector is now low 0.56 ns before
-the opening clock at ss_000C_1v62 and 1.16 ns at tt_027C_1v80, and the opening edge of the
-collection window lies within 1 ps of the clock less the detector delay, as in the column.
-Both runs were made with `signoff sim signoff/column_core.toml core`.
+the opening clock at ss_000C_1v62 and 1.16 ns at tt_027C_1v80, and at both corners the
+opening edge of the collection window lies within 1 ps of the clock less the detector delay.
+At the other three corners it lies 7 ps to 13 ps later, with the detector low at least
+0.55 ns before the opening clock. The runs were made with
+`signoff sim signoff/column_core.toml core` at each corner.
