@@ -83,6 +83,7 @@ class Column:
         self.temperature = None
         self.waves = {}
         self.transients = 0
+        self.dark_stop = DARK_STOP
 
     def trigger_time(self, gate):
         return TRIGGER_DELAY + gate * self.gate_period
@@ -245,7 +246,7 @@ class Column:
         """
         print(f"{label}: dark gate for the clock edges", flush=True)
         self.schedule({})
-        self.run(gates=1, stop=DARK_STOP)
+        self.run(gates=1, stop=self.dark_stop)
         trigger = self.trigger_edge()
         opening, closing = self.clock_edges()
         armed = None
