@@ -4,7 +4,7 @@ Crossed corners
 The locked corners take process, supply and temperature to their extremes together: slow
 NMOS and PMOS at 1.62 V with high resistance and capacitance, and fast at 1.98 V with low.
 The specification's ranges also allow their crossings, and ``bench/crossed/crossed.toml``
-holds eighteen of them: fast process at 85 C and 1.62 V, slow process at 0 C and 1.98 V,
+holds sixteen of them: fast process at 85 C and 1.62 V, slow process at 0 C and 1.98 V,
 each process extreme with the opposite passives, sf and fs at both supply ends and both
 temperatures, and the two crossings where the first cut was weakest (sf at 0 C and 1.98 V
 with high passives, fs at 0 C and 1.98 V with low). Every crossing sets vex to 1.4 V. The

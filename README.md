@@ -152,6 +152,6 @@ The collection window is the range of photon times that read 01. Its edges sit o
 
 Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.54 ns at worst, at ss_000C_1v62). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it (85.7 ps at worst, at ff_000C_1v98, and over 25 ps at three corners). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
 
-`make crossed` runs the column and block benches at eighteen crossings of process, supply, temperature and passives that the specification's ranges allow, and `doc/crossed_corners.rst` records the result.
+`make crossed` runs the column and block benches at sixteen crossings of process, supply, temperature and passives that the specification's ranges allow, and `doc/crossed_corners.rst` records the result.
 
 In the CI run behind the results table, `.ci/run` took 1442 s of wall time on 8 cores, of which the spec check of `signoff/humgate.toml` took 1037 s and its two faults 366 s. A second clean-clone run on commit ce8e3db, after changes to documents and bench code that moves no figure, gave every figure the same and took 1734 s. The longest single runs are the trim scans, 370 to 410 s each (51 to 57 whole-column transients), then the model benches at about 3.5 minutes and the photon benches at about 2.5 minutes.
