@@ -18,14 +18,14 @@ array set size {
     qn    {nfet_01v8_lvt 0.42 0.15 1}   qp    {pfet_01v8 0.84 0.15 1}
     buf1n {nfet_01v8 0.42 0.15 1}       buf1p {pfet_01v8 0.84 0.15 1}
     buf2n {nfet_01v8 1.0 0.15 1}        buf2p {pfet_01v8 2.0 0.15 1}
-    quench {pfet_01v8 1.0 0.15 1}
+    quench {pfet_01v8 3.0 0.15 1}
     bias   {nfet_01v8_lvt 4.5 0.15 2}
     sensen {nfet_01v8_lvt 10 0.15 2}
     sensep {pfet_01v8 0.42 0.15 1}
-    detn   {nfet_01v8 0.6 0.15 1}
+    detn   {nfet_01v8_lvt 1.2 0.15 1}
     detp   {pfet_01v8 2.5 0.15 1}
 }
-variable biasres {w 2 l 25}
+variable biasres {w 2 l 26}
 variable senseres {l 16}
 
 # The front end right of the bias switch moves with the bias resistor length,
@@ -231,8 +231,8 @@ proc draw_ff {} {
 # front-end device origins; all but the bias switch move with the shift
 variable at
 array set at {
-    bias {20.87 5.825} sensen {44.6 8.0} detn {42.6 12.055} detp {42.6 18.57}
-    quench {45.6 17.82} sensep {23.6 17.53} senseres {31.5 12.9}
+    bias {20.87 5.825} sensen {44.6 8.0} detn {42.6 11.755} detp {42.6 18.57}
+    quench {45.6 18.82} sensep {23.6 17.53} senseres {31.5 12.9}
 }
 
 # draw the pixel: two flip-flops, the front end, rails, through-lines and pins

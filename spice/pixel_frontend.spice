@@ -3,16 +3,19 @@
 .subckt pixel_frontend anode quench_b bias det vdd vss
 
 * quench switch
-* 1 um holds the anode at vdd and keeps the quench_b load near 1 fF
-xquench anode quench_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 3 um takes a dark anode back within 10% of vex about 2 ns after the trigger
+* falls at ss 0 C, where 1 um took 5.2 ns. It adds about 3 fF to each pixel's
+* quench_b load and 2 fF to the anode.
+xquench anode quench_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * bias path
 * The resistor sets both the arming time constant and the lift, so it
-* dominates the path. 2 x 25 um, about 600 ohm, holds the lift 100 mV over the
-* detector threshold at slow NMOS, 0 C and 1.98 V with low poly resistance and
-* all eight pixels pulling the vex supply through its 10 ohm.
-xbiasres anode tail sky130_fd_pr__res_generic_po w=2 l=25
+* dominates the path. 2 x 26 um, about 625 ohm, holds the lift 100 mV over the
+* detector threshold at fs, 0 C and 1.98 V with low poly resistance and all
+* eight pixels pulling the vex supply through its 10 ohm, with the wider
+* detector pull-down below.
+xbiasres anode tail sky130_fd_pr__res_generic_po w=2 l=26
 * LVT with wide fingers for the lowest on-resistance per gate charge, about
 * 14 fF at the bias pin
 xbias tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2
@@ -33,10 +36,12 @@ xsensep pullup anode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xsenseres pullup sense vss sky130_fd_pr__res_high_po_0p35 l=16
 
 * detector output
-* Strong PMOS for the photon edge into both flip-flops, small NMOS so that
-* det falls early as sense rises
-xdetn det sense vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
-+ ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Strong PMOS for the photon edge into both flip-flops. The LVT NMOS pulls det
+* to 10% of vdd while sense is still well short of vdd, which it reaches only
+* slowly through the pull-up. A 0.6 um standard NMOS left det above 10% until
+* after the opening at fs 85 C 1.62 V.
+xdetn det sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
 xdetp det sense vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
 
