@@ -6,7 +6,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from humgate.column import PIXELS, Column, corner_from_environment, probes, report, run_bench  # noqa: E402
+from humgate.column import (DELAY_PROBE_LEAD, PIXELS, Column, corner_from_environment, probes, report,  # noqa: E402
+                            run_bench)
 from humgate.measure import crossing, value_at  # noqa: E402
 from humgate.metastability import fit_resolution  # noqa: E402
 
@@ -19,6 +20,7 @@ CAPTURE_HALVINGS = 6
 CAPTURE_MARGIN = 0.5e-12
 FIT_DISTANCES = (0.3e-12, 0.5e-12, 0.8e-12, 1.3e-12, 2e-12, 3.5e-12, 6e-12, 10e-12)
 RESOLVE_AFTER_CLOSE = 1.5e-9
+WALK_STEP = 0.05
 
 
 def photon_run(column, window, offsets, stop):
@@ -38,6 +40,28 @@ def photon_run(column, window, offsets, stop):
         delay = crossing(time, pin, column.supply / 2, "rise", after=clock) - clock if captured else None
         results.append((captured, delay))
     return results
+
+
+def walk_per_100mv(delays_low, delays_high, step):
+    """Fall of the mean photon-to-flip-flop delay per 100 mV of excess bias, from delays at vex - step and vex + step."""
+    if len(delays_low) != len(delays_high) or not delays_low or step <= 0:
+        raise ValueError("walk needs one delay per pixel at both excess biases and a positive step")
+    shift = sum(delays_low) / len(delays_low) - sum(delays_high) / len(delays_high)
+    return shift / (2 * step) * 0.1
+
+
+def walk(column, window, vex):
+    """Photon-to-flip-flop delays at vex - WALK_STEP and vex + WALK_STEP, the clock edges taken as unmoved."""
+    probe = {(pixel, 0): window.opening[pixel] - DELAY_PROBE_LEAD for pixel in PIXELS}
+    delays = {}
+    for excess in (vex - WALK_STEP, vex + WALK_STEP):
+        print(f"photon: detector delays at vex {excess:.3f} V", flush=True)
+        column.alter(vex=excess)
+        column.schedule(probe)
+        column.run(gates=1)
+        delays[excess] = column.detector_delays(probe)
+    column.alter(vex=vex)
+    return walk_per_100mv(delays[vex - WALK_STEP], delays[vex + WALK_STEP], WALK_STEP)
 
 
 def capture_sweep(column, window):
@@ -120,6 +144,9 @@ def main():
     report("pixels_01", count)
     for pixel in PIXELS:
         report("photon_to_ff_ps", delays[pixel] * 1e12)
+
+    # walk of the collection window with excess bias
+    report("walk_ps_per_100mv", walk(column, window, corner["vex"]) * 1e12)
 
     margin, lift, threshold = column.lift_margin()
     report("lift_mv", lift * 1e3)
