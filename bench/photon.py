@@ -6,9 +6,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from humgate.column import (DELAY_PROBE_LEAD, PIXELS, Column, corner_from_environment, probes, report,  # noqa: E402
-                            run_bench)
-from humgate.measure import crossing, value_at  # noqa: E402
+from humgate.column import (DELAY_PROBE_LEAD, DELAY_PROBE_STOP, PIXELS, Column,  # noqa: E402
+                            corner_from_environment, probes, report, run_bench)
+from humgate.measure import crossing, value_at, walk_per_100mv  # noqa: E402
 from humgate.metastability import fit_resolution  # noqa: E402
 
 EARLY_INTO_WINDOW = 100e-12
@@ -42,14 +42,6 @@ def photon_run(column, window, offsets, stop):
     return results
 
 
-def walk_per_100mv(delays_low, delays_high, step):
-    """Fall of the mean photon-to-flip-flop delay per 100 mV of excess bias, from delays at vex - step and vex + step."""
-    if len(delays_low) != len(delays_high) or not delays_low or step <= 0:
-        raise ValueError("walk needs one delay per pixel at both excess biases and a positive step")
-    shift = sum(delays_low) / len(delays_low) - sum(delays_high) / len(delays_high)
-    return shift / (2 * step) * 0.1
-
-
 def walk(column, window, vex):
     """Photon-to-flip-flop delays at vex - WALK_STEP and vex + WALK_STEP, the clock edges taken as unmoved."""
     probe = {(pixel, 0): window.opening[pixel] - DELAY_PROBE_LEAD for pixel in PIXELS}
@@ -58,7 +50,7 @@ def walk(column, window, vex):
         print(f"photon: detector delays at vex {excess:.3f} V", flush=True)
         column.alter(vex=excess)
         column.schedule(probe)
-        column.run(gates=1)
+        column.run(gates=1, stop=max(window.opening) + DELAY_PROBE_STOP)
         delays[excess] = column.detector_delays(probe)
     column.alter(vex=vex)
     return walk_per_100mv(delays[vex - WALK_STEP], delays[vex + WALK_STEP], WALK_STEP)

@@ -54,3 +54,14 @@ def logic_level(voltage, supply):
     if voltage <= 0.2 * supply:
         return 0
     raise MeasurementError(f"{voltage:.3f} V is no logic level at {supply:.2f} V")
+
+
+def walk_per_100mv(delays_low, delays_high, step):
+    """Fall of the mean photon-to-flip-flop delay per 100 mV of excess bias, from delays at vex - step and vex + step."""
+    delays_low, delays_high = list(delays_low), list(delays_high)
+    if len(delays_low) != len(delays_high) or not delays_low:
+        raise MeasurementError("walk needs one delay per pixel at both excess biases")
+    if not step > 0:
+        raise MeasurementError("walk needs a positive step of excess bias")
+    shift = sum(delays_low) / len(delays_low) - sum(delays_high) / len(delays_high)
+    return shift / (2 * step) * 0.1

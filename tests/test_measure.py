@@ -2,6 +2,7 @@
 
 import pytest
 
+from humgate import measure
 from humgate.measure import MeasurementError, crossing, logic_level, spread, value_at
 
 TIME = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
@@ -60,3 +61,21 @@ def test_logic_level_refuses_a_middle_voltage():
     assert logic_level(0.1, 1.8) == 0
     with pytest.raises(MeasurementError):
         logic_level(0.9, 1.8)
+
+
+def test_walk_known_answer_in_both_orders():
+    # delays fall by 35 ps over 100 mV of excess bias
+    low = [0.3e-9 + 17.5e-12 + pixel * 1e-12 for pixel in range(8)]
+    high = [0.3e-9 - 17.5e-12 + pixel * 1e-12 for pixel in range(8)]
+    print("walk of 35 ps per 100 mV from delays 50 mV either side")
+    assert measure.walk_per_100mv(low, high, 0.05) == pytest.approx(35e-12, rel=1e-9)
+    assert measure.walk_per_100mv(high, low, 0.05) == pytest.approx(-35e-12, rel=1e-9)
+
+
+def test_walk_refuses_missing_or_garbled_delays():
+    with pytest.raises(measure.MeasurementError):
+        measure.walk_per_100mv([1e-10] * 8, [1e-10] * 7, 0.05)
+    with pytest.raises(measure.MeasurementError):
+        measure.walk_per_100mv([], [], 0.05)
+    with pytest.raises(measure.MeasurementError):
+        measure.walk_per_100mv([1e-10] * 8, [1e-10] * 8, 0.0)
