@@ -239,3 +239,151 @@ day, which predates F8.
        The window lead now follows the MIM corner more, 1.87 to 2.59 ns against 2.19 to 2.48 ns.
      - ``model.edge_jitter_ps`` at every corner (stretch row edge_jitter): 4.8 to 5.6 ps.
        Rows lead and power: 1.87 to 2.59 ns and 64.9 uW.
+
+Collection window, supplies and repairs
+---------------------------------------
+
+A review of the landed column, of its waveforms at three corners and of the plan beyond the
+specification added the rows below. The B rows are the plan's own review of that part
+(B1 to B5), with the test or run that now covers each. Unless a row says otherwise, its
+figures come from ``signoff run signoff/humgate.toml`` and ``signoff run
+signoff/column_core.toml`` in ``.ci/run`` on a clean clone of commit @@COMMIT of @@DATE,
+with column_core simulated from its extracted layout and the timing blocks from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - F9
+     - Skew was taken on the clock pins alone, by the window bench and by the core bench,
+       while each pixel's photon-to-flip-flop delay differs under mismatch. In the window
+       bench's own samples the clock-pin skew was 9.43 ps at worst, and the clock edges less
+       each pixel's detector delay spread by 23.0 ps (ss 0 C, sample 8).
+     - serious
+     - Skew, width and lead are now taken on the collection window: the photon times at
+       which each pixel's read changes, found with photons at both edges of every pixel
+       (``humgate/edges.py``, ``Column.collection_window``). The photons of a first run
+       spread across each edge place the pixels' common offset, and each pixel then
+       bisects its own edge to 1 ps, all eight in parallel in one ngspice session.
+     - ``window.skew_ps`` (rows skew and skew_mismatch), ``core.skew_ps`` (row core_skew)
+       and ``trim_scan.width_ps``. @@F9
+   * - F10
+     - Width was taken as the difference of the clock edges. The window that photons see is
+       20 to 30 ps wider, so the worst mismatch sample read near 705 ps rather than 676 ps.
+     - serious
+     - As F9. The window bench also trims on the collection window, as the production
+       procedure does: the eight pixels' photons spread across each edge at code 28 place
+       the window's excess over the clock edges, and the trim law is fitted through codes
+       12 and 28. The slow corners then chose code 30 and the top of the range over
+       mismatch, so the window line's sinks were made 10% wider
+       (``doc/failures/timing-trim-range.rst``).
+     - ``window.width_ps`` (rows window_width and window_width_mismatch), ``window.code``
+       (rows trim_headroom and trim_headroom_mismatch, at most 29). @@F10
+   * - W1
+     - At arming all eight anodes discharge through their bias switches at once, about
+       4.8 pC a gate, 12.9 to 22.4 mA at the vss pin in every gate. With 1 ohm and 1 nH in
+       each lead at ff 0 C the core's ground jumped 0.40 V, vdd drooped 0.28 V and the dark
+       gate's lead moved by 22 ps.
+     - serious
+     - @@W1FIX
+     - @@W1COV
+   * - W2
+     - The detector-low margin was taken at 50% of the swing. At ss 85 C the detector output
+       reached 10% only 0.21 ns before the opening clock, while the opening flip-flop's
+       master resolves 0.34 ns before it.
+     - serious
+     - The margin is taken at 10% of vdd. The det inverter's NMOS is an LVT device of
+       1.2 um instead of a 0.6 um standard one, and the bias resistor 2 x 26 um to keep
+       the lift (``doc/failures/pixel-detector-fall.rst``).
+     - ``anode.det_low_margin_ns`` (row detector_low) and ``window.detector_low_ns`` in
+       every slow sample (row detector_low_mismatch), at least 0.3 ns. @@W2
+   * - W3
+     - After the trigger fell at ss 0 C the 1 um quench PMOS took a dark anode back to vex
+       only 6.2 ns later, so the SPAD stayed above breakdown for 6 ns after the gate.
+     - minor
+     - The quench PMOS is 3 um (``doc/failures/pixel-requench.rst``). The anode bench holds
+       the trigger high for the least allowed 8 ns and prints each pixel's re-quench time,
+       and the datasheet states the least trigger-low time.
+     - ``anode.requench_ns`` and ``anode.trigger_low_min_ns`` at every corner. @@W3
+   * - W4
+     - The waveform bench placed its mid-window photon from the clock edges of the trim run
+       at 27 C and 1.8 V, so at ss 0 C it landed about 40 ps into the window.
+     - minor
+     - The photon is placed from the clock edges and detector delay found at the corner
+       itself.
+     - ``bench/waveforms/gate.py``, ``gate.photon_ns`` against ``gate.opening_ns`` and
+       ``gate.closing_ns``.
+   * - W5
+     - The photon-to-flip-flop delay walks with the SPAD's excess bias, about 35 ps per
+       100 mV near the operating point, so a spread of breakdown voltage across the eight
+       SPADs becomes skew of the collection window.
+     - minor
+     - The walk is printed at every corner, and the datasheet gives the skew that a stated
+       breakdown spread adds. The anode approaches the lift with a time constant of about
+       0.1 ns and the detector threshold sits at 64% of the lift, so the walk follows the
+       lift margin. Aim of 15 ps per 100 mV (stretch) not met (``doc/failures/pixel-walk.rst``).
+     - ``photon.walk_ps_per_100mv`` at every corner (stretch row walk). @@W5
+   * - T1
+     - The trim procedure refused a clean scan whose plateau stood 0.049 hits per shot above
+       a 0.002 baseline at 2,000 shots a point, about ten counting sigmas, because its
+       contrast floor was an absolute 0.05.
+     - minor
+     - Counting statistics decide: the plateau must stand five counting sigmas of one
+       point above the baseline (``doc/failures/trim-contrast.rst``).
+     - ``tests/test_trim_procedure.py``: the low-contrast scan is measured as 598.85 ±
+       4.92 ps, and a 3.8 sigma contrast is refused.
+   * - T2
+     - Each 50% point was interpolated between the two points around it, so counting noise
+       entered each edge whole. A true 600 ps window scanned with 2,000 shots a point
+       measured 606.1 ps.
+     - minor
+     - Each edge is fitted over its whole transition, weighted by counting statistics, and
+       the procedure prints the standard error of each edge and of the width
+       (``doc/failures/trim-edge-interpolation.rst``).
+     - ``tests/test_trim_procedure.py``: binomial scans from fixed seeds, unequal edges in
+       both orders, 300 scans a case against the stated error.
+   * - C6
+     - ``make crossed`` on commit d4fc42d met 12 of 12 rows at the sixteen crossings, the
+       narrowest the detector-low margin, 0.314 ns at fs 85 C 1.62 V, taken at 50%. The
+       README and ``doc/crossed_corners.rst`` spoke of eighteen crossings.
+     - minor
+     - The crossed detector_low row reads the anode bench, which now takes the margin at
+       10%. The texts say sixteen.
+     - @@C6
+   * - B1
+     - A dark gate of a 32-pixel column takes 5.9 times as long as one of eight, and the
+       short benches at 32 pixels with their samples would take CI past an hour.
+     - serious
+     - The 32-pixel column is judged in CI by its drawn core and its main function at
+       typical only, with its other rows in a make target.
+     - Not built yet (``signoff/pending``).
+   * - B2
+     - 32 sustained avalanches through the fixture's 10 ohm vex source leave the lift under
+       the detector threshold at fs 0 C 1.98 V with low resistance.
+     - serious
+     - The vex source impedance is stated as 80 ohm divided by the pixel count.
+     - Not built yet (``signoff/pending``).
+   * - B3
+     - A ground pin for the bias switches' sources rang to +0.57 V and -0.33 V with 1 ohm and
+       1 nH, forward-biasing the switches' sources.
+     - serious
+     - The avalanche current and the arming discharge stay on vss, and the timing blocks
+       move to vss_timing with their NMOS bodies.
+     - @@B3
+   * - B4
+     - With the late clock of a background window, a read at 6 ns leaves only three
+       resolution time constants.
+     - minor
+     - The read time moves to 7 ns with the background window.
+     - Not built yet (``signoff/pending``).
+   * - B5
+     - One more inverter of taper for 16 pixels inverts the bias line.
+     - minor
+     - The bias driver's stages are widened or grown in pairs.
+     - Not built yet (``signoff/pending``).
