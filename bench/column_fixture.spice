@@ -1,13 +1,22 @@
 * humgate column fixture
 
 * supply and the outside reference, 5 uA with 10 Mohm
-* The supply leads are near ideal unless a bench gives them a package's impedance.
-.param lead_r=1m lead_l=1p
+* Each supply lead is near ideal unless a bench gives it a package's impedance and pad
+* capacitance. The zero-volt sources read the current at each pin.
+.param lead_r=1m lead_l=1p pad_c=1f
 vsupply supply_source 0 {vdd}
 rsupply_lead supply_source supply_lead {lead_r}
-lsupply_lead supply_lead vdd {lead_l}
-rground_lead vss ground_lead {lead_r}
+lsupply_lead supply_lead supply_pad {lead_l}
+csupply_pad supply_pad 0 {pad_c}
+vsupply_pin supply_pad vdd 0
+rground_lead ground_pad ground_lead {lead_r}
 lground_lead ground_lead 0 {lead_l}
+cground_pad ground_pad 0 {pad_c}
+vground_pin vss ground_pad 0
+rtiming_lead timing_pad timing_lead {lead_r}
+ltiming_lead timing_lead 0 {lead_l}
+ctiming_pad timing_pad 0 {pad_c}
+vtiming_pin vss_timing timing_pad 0
 vreference reference_supply 0 {vdd}
 ireference reference_supply iref 5u
 rreference reference_supply iref 10meg
@@ -65,7 +74,7 @@ cq_close7 q_close7 0 20f
 * trigger through 200 ohm
 rtrigger trigger_source trigger 200
 
-xdut vdd vss trigger iref trim0 trim1 trim2 trim3 trim4
+xdut vdd vss vss_timing trigger iref trim0 trim1 trim2 trim3 trim4
 + anode0 anode1 anode2 anode3 anode4 anode5 anode6 anode7
 + q_open0 q_open1 q_open2 q_open3 q_open4 q_open5 q_open6 q_open7
 + q_close0 q_close1 q_close2 q_close3 q_close4 q_close5 q_close6 q_close7

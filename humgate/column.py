@@ -53,13 +53,14 @@ class Column:
     """A column with eight SPADs, gated by a train of triggers and lit by scheduled photons."""
 
     def __init__(self, workdir, header, netlist, gates=1, gate_period=40e-9, trigger_high=20e-9,
-                 replicas=False, close_starts_low=False):
+                 replicas=False, close_starts_low=False, extra_saves=()):
         self.workdir = workdir
         self.gates = gates
         self.gate_period = gate_period
         self.trigger_high = trigger_high
         self.deck = os.path.join(workdir, "column.sp")
         self.extracted = is_extracted(netlist)
+        self.extra_saves = list(extra_saves)
         self._write(header, netlist, replicas, close_starts_low)
         self.session = Session(os.path.join(workdir, "ngspice.log"), user_init_lines())
         self.session.load(self.deck)
@@ -96,6 +97,7 @@ class Column:
 
         saved = ["v(trigger)", "i(vsupply)"] + [probe for pixel in PIXELS
                                                for probe in probes(pixel, self.extracted).values()]
+        saved += self.extra_saves
         if replicas:
             # An extracted core is flat, so the replicas take the front end's schematic,
             # which is all that a DC solve of the lift needs.

@@ -23,13 +23,15 @@ xnandpb gate_b close_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 * drive the bias line
 * Taper of about 3 onto 8 switch gates and 200 um of line, skewed toward
 * the rising bias edge. The first stage is kept weak so that the bias starts
-* after the quench line has released.
+* after the quench line has released. The output PMOS is held to 10 um so that
+* a slower edge spreads the arming discharge of all eight anodes, which lowers its
+* peak at ff from 22 mA to 19 mA. A narrower PMOS arms the anodes too late at ss, 85 C.
 xbias1n gate_1 gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbias1p gate_1 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbias2n gate_2 gate_1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xbias2p gate_2 gate_1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias3n bias gate_2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xbias3p bias gate_2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xbias3p bias gate_2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * buffer the trigger onto the quench line
 * Two stages against the four of the bias path, skewed toward the rising
