@@ -2,12 +2,13 @@ Window position against supply bounce
 =====================================
 
 With 1 ohm and 1 nH in each supply lead and all eight pixels firing 1.15 ns after the
-trigger, the opening clock of the whole column moves by 69 ps at tt_027C_1v80. The
-avalanche current, 8.6 mA at its peak, returns through the ground lead, so the chip's
-ground rises by about 9 mV for as long as the avalanches last, with inductive spikes of
-up to 0.38 V at their start.
+trigger, the opening clock of the whole column moved by 69 ps at tt_027C_1v80. The
+avalanche current, 8.6 mA at its peak, returned through the ground lead that the core and
+the timing blocks shared, so the timing blocks' ground rose by about 9 mV for as long as
+the avalanches lasted, with inductive spikes of up to 0.38 V at their start.
 
-These changes were tried, each on the supply testbench at tt_027C_1v80:
+These changes were tried first, each on the supply testbench at tt_027C_1v80, with the
+timing blocks still on the shared pin:
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +30,19 @@ These changes were tried, each on the supply testbench at tt_027C_1v80:
        only, with 1 ohm leads
      - 48
 
-The ramp's leg current drops by 2.5% to 5% while the ground is up, although the gate-source
-voltage of the mirror holds to 0.2 mV, and the ramp is read about 12 mV later. The
-mechanism was not isolated. The shift comes through the ground pin that the core and the
-timing blocks share, so separate straps on the chip do not remove it. A ground pin of
-the timing blocks' own would, and it changes the port list of the column.
+The ramp's leg current dropped by 2.5% to 5% while the ground was up, and the ramp was read
+about 12 mV later. With the straps alone the shift stayed at 33 to 58 ps over the five
+corners.
+
+lead_delay, window_delay and trim_bias now return on a pin of their own, vss_timing, with
+their NMOS bodies, and the avalanche current and the arming discharge stay on vss with the
+core and the bias driver. The supply testbench (bench/supply.py) puts 1 ohm, 1 nH and 1 pF
+of pad capacitance on each of vdd, vss and vss_timing, fires every pixel as its anode arms,
+and then every pixel 50 ps inside the collection window. The opening shift is now 3.0 to
+11.8 ps and the closing shift 2.5 to 5.8 ps over the five corners, and every read is
+correct.
+
+The first version of the testbench placed the photons of the closing-shift gate 30 ps
+inside the window. At ss_085C_1v62 they read 11 in every pixel, also with near-ideal leads,
+because the opening flip-flop captures between 10 and 30 ps after the window edge that the
+detector delay predicts there. The photons now go 50 ps inside.
