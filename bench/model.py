@@ -194,7 +194,7 @@ def timing_copy(name, loads, light=False):
         return (f"root_wire={loads[edge + '_root']:.5g} trunk_wire={loads[edge + '_trunk']:.5g} "
                 f"limb_wire={loads[edge + '_limb']:.5g}")
 
-    ports = "vdd vss trigger iref trim0 trim1 trim2 trim3 trim4" + (" win_open" if light else "")
+    ports = "vdd vss vss_timing trigger iref trim0 trim1 trim2 trim3 trim4" + (" win_open" if light else "")
     lines = [f".subckt {name} {ports}"] + kept
     lines.append(f"xclose_load win_close_core vdd vss_core model_root_load {root('close')}")
     if light:
@@ -219,9 +219,9 @@ def timing_instance(name, supply_node, trim_node, trigger_node=None, open_node=N
     trims = " ".join(f"trim{bit}_{name}" for bit in range(5))
     if open_node is None:
         lines.append(f"rtrigger_{name} {trigger_node} trigger_{name} 200")
-        return lines + [f"x{name} {supply_node} 0 trigger_{name} iref_{name} {trims} model_timing"]
+        return lines + [f"x{name} {supply_node} 0 0 trigger_{name} iref_{name} {trims} model_timing"]
     lines.append(f"ropen_{name} {open_node} win_open_{name} 50")
-    return lines + [f"x{name} {supply_node} 0 0 iref_{name} {trims} win_open_{name} model_window"]
+    return lines + [f"x{name} {supply_node} 0 0 0 iref_{name} {trims} win_open_{name} model_window"]
 
 
 def timing_probes(name):
