@@ -20,8 +20,8 @@ xcore win_open_core win_close_core quench_b_core bias_core
 + vdd vss_core column_core
 
 * return the core on its own strap
-* The strap carries the arming discharge of the eight anodes, about 22 mA at its peak, and
-* up to 8.5 mA of avalanche current. The timing blocks return on the vss_timing pin and
+* The strap carries the arming discharge of the eight anodes, up to 19 mA at its peak, and
+* up to 9 mA of avalanche current. The timing blocks return on the vss_timing pin and
 * share neither the strap nor the pin, so the bounce of vss reaches them only through vdd.
 rground_core vss_core vss 0.1
 
