@@ -310,14 +310,15 @@ trim_scan = importlib.util.module_from_spec(BENCH)
 BENCH.loader.exec_module(trim_scan)
 
 
-def test_bench_plan_leaves_four_dark_points_on_each_side():
+def test_bench_plan_leaves_dark_points_on_each_side():
     step = trim_scan.STEP_PS
+    dark = trim_scan.DARK_POINTS
     openings = [2290.1 + 0.3 * pixel for pixel in range(8)]
     closings = [2806.8 - 0.2 * pixel for pixel in range(8)]
     delays = trim_scan.scan_delays(openings, closings)
     assert all(delay % step == 0 for delay in delays)
-    assert all(delay + 7 * step / 8 < min(openings) for delay in delays[:4])
-    assert all(delay >= max(closings) for delay in delays[-4:])
+    assert all(delay + 7 * step / 8 < min(openings) for delay in delays[:dark])
+    assert all(delay >= max(closings) for delay in delays[-dark:])
 
     rows = make_scans.dithered_scan(openings, closings, step, delays)
     edges = find_edges(parse_scan(make_scans.text(rows).splitlines()))
@@ -331,7 +332,7 @@ class DitheredColumn:
         self.opening, self.closing = opening, closing
         self.gates = 0
 
-    def point(self, column, trigger, delay, step):
+    def point(self, column, trigger, closing, delay, step):
         self.gates += 1
         return make_scans.dithered_scan([self.opening] * 8, [self.closing] * 8, step, [delay])[0][1]
 
@@ -341,17 +342,18 @@ def test_bench_scan_extends_past_a_late_window(monkeypatch):
     column = DitheredColumn(2300.0, 2845.0)
     monkeypatch.setattr(trim_scan, "scan_point", column.point)
     planned = trim_scan.scan_delays([2290.0] * 8, [2807.0] * 8)
-    rows = trim_scan.scan(None, 0.0, 28, planned)
+    rows = trim_scan.scan(None, 0.0, [2.845e-9] * 8, 28, planned)
+    dark = [0] * trim_scan.DARK_POINTS
     assert len(rows) == len(planned) + 1 == column.gates
-    assert [hits for _, hits, _ in rows[-4:]] == [0, 0, 0, 0]
-    assert [hits for _, hits, _ in rows[:4]] == [0, 0, 0, 0]
+    assert [hits for _, hits, _ in rows[-len(dark):]] == dark
+    assert [hits for _, hits, _ in rows[:len(dark)]] == dark
 
 
 def test_bench_scan_fails_without_dark_points(monkeypatch):
     column = DitheredColumn(2300.0, 4000.0)
     monkeypatch.setattr(trim_scan, "scan_point", column.point)
     with pytest.raises(SystemExit):
-        trim_scan.scan(None, 0.0, 28, trim_scan.scan_delays([2290.0] * 8, [2807.0] * 8))
+        trim_scan.scan(None, 0.0, [4.0e-9] * 8, 28, trim_scan.scan_delays([2290.0] * 8, [2807.0] * 8))
 
 
 # counting statistics
