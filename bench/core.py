@@ -110,7 +110,8 @@ class Core(Column):
         saved = ["v(quench_in)"]
         for pixel in PIXELS:
             nets = probes(pixel, self.extracted)
-            saved += [nets[name] for name in ("det", "open", "close", "q_open", "q_close")]
+            saved += [nets[name] for name in ("det", "open", "close", "q_open", "q_close", "q_open_int",
+                                              "q_close_int")]
         lines += ["", ".save " + " ".join(saved), ".end", ""]
         with open(self.deck, "w") as handle:
             handle.write("\n".join(lines))

@@ -12,7 +12,7 @@ TOP_CELL = os.path.join(ROOT, "spice", "humgate.spice")
 FIXTURE = os.path.join(ROOT, "bench", "column_fixture.spice")
 FRONTEND = os.path.join(ROOT, "spice", "pixel_frontend.spice")
 
-TRIGGER_DELAY = 1e-9
+TRIGGER_DELAY = 0.3e-9
 PHOTON_RISE = 5e-12
 PHOTON_WIDTH = 20e-12
 READ_AFTER_TRIGGER = 5.5e-9
@@ -20,7 +20,7 @@ DELAY_PROBE_LEAD = 100e-12
 DETECTOR_LOW_SHARE = 0.1
 DARK_STOP = TRIGGER_DELAY + 4.5e-9
 DELAY_PROBE_STOP = 0.5e-9
-EDGE_SETTLE = 1.2e-9
+EDGE_SETTLE = 0.7e-9
 EDGE_STEP = 1e-12
 EDGE_RESOLUTION = 1e-12
 SHARED_SPAN = 16e-12
@@ -50,6 +50,8 @@ def probes(pixel, extracted=True):
         "bias": "v(xdut.bias_core)",
         "q_open": f"v(q_open{pixel})",
         "q_close": f"v(q_close{pixel})",
+        "q_open_int": f"v(xdut.xcore.xpix{pixel}_q_open_int)" if extracted else f"v(xdut.xcore.xpix{pixel}.q_open_int)",
+        "q_close_int": f"v(xdut.xcore.xpix{pixel}_q_close_int)" if extracted else f"v(xdut.xcore.xpix{pixel}.q_close_int)",
     }
 
 
@@ -266,12 +268,14 @@ class Column:
     def edge_reads(self, times, pin, clocks):
         """Light pixel k at times[k] in one gate; true where its flip-flop on that pin stored a 1.
 
-        The run stops EDGE_SETTLE after the last clock edge, which outlasts the clock-to-pin delay
-        of a photon within a picosecond of the capture point at the slow corners.
+        The flip-flop's own output is read, ahead of the pin's buffers, when the run stops
+        EDGE_SETTLE after the last clock edge. A photon whose flip-flop has not settled by then
+        lies within a small fraction of a picosecond of the capture point, so its half-way
+        level decides.
         """
         self.schedule({(pixel, 0): time for pixel, time in zip(PIXELS, times)})
         self.run(gates=1, stop=max(clocks) + EDGE_SETTLE)
-        return [self.wave(probes(pixel)[pin])[-1] > self.supply / 2 for pixel in PIXELS]
+        return [self.wave(probes(pixel, self.extracted)[pin + "_int"])[-1] > self.supply / 2 for pixel in PIXELS]
 
     def collection_window(self, label, window, opening_offset=OPENING_OFFSET, closing_offset=CLOSING_OFFSET):
         """Both edges of every pixel's collection window, found with photons in this run.
