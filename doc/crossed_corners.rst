@@ -230,3 +230,89 @@ The table predates the widening of the window lead's mirror leg against its jitt
 since. Single runs of ``signoff sim bench/crossed/crossed.toml`` after the change give a
 window lead of 2.79 ns at sf 0 C 1.98 V with high passives and 1.80 ns at fs 0 C 1.98 V
 with low passives, and a detector margin of 0.52 ns at ss 0 C 1.62 V with low passives.
+
+Detector low at 10% of the swing
+--------------------------------
+
+The anode bench now takes the detector-low margin where the detector output has fallen to
+10% of vdd, and the pixel's detector path was strengthened to hold 0.3 ns there
+(``doc/failures/pixel-detector-fall.rst``). The anode bench was run at all sixteen
+crossings on the current design with ``signoff sim bench/crossed/crossed.toml anode
+--samples 0`` on 2026-12-20, with the core from its extracted layout. Rows anode_armed
+and detector_low held at every crossing. The other benches of the configuration were not
+run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Armed, ns
+     - Detector low at 10%, ns
+     - Re-quench, ns
+   * - ff_085C_1v62
+     - 0.90
+     - 0.59
+     - 1.41
+   * - ss_000C_1v98
+     - 0.88
+     - 1.19
+     - 1.07
+   * - ss_000C_1v62_rclow
+     - 0.90
+     - 0.48
+     - 1.92
+   * - ss_085C_1v62_rclow
+     - 0.95
+     - 0.36
+     - 1.74
+   * - ff_000C_1v98_rchigh
+     - 0.89
+     - 1.34
+     - 0.89
+   * - ff_085C_1v98_rchigh
+     - 0.97
+     - 1.08
+     - 0.89
+   * - fs_000C_1v62
+     - 0.90
+     - 0.56
+     - 1.47
+   * - fs_000C_1v98
+     - 0.84
+     - 1.03
+     - 0.88
+   * - fs_085C_1v62
+     - 0.96
+     - 0.35
+     - 1.40
+   * - fs_085C_1v98
+     - 0.92
+     - 0.78
+     - 0.88
+   * - sf_000C_1v62
+     - 0.90
+     - 0.81
+     - 1.91
+   * - sf_000C_1v98
+     - 0.84
+     - 1.38
+     - 1.06
+   * - sf_085C_1v62
+     - 0.95
+     - 0.70
+     - 1.70
+   * - sf_085C_1v98
+     - 0.91
+     - 1.17
+     - 1.03
+   * - sf_000C_1v98_rchigh
+     - 0.93
+     - 1.57
+     - 1.06
+   * - fs_000C_1v98_rclow
+     - 0.77
+     - 0.91
+     - 0.88
+
+The narrowest margin is 0.35 ns at fs 85 C 1.62 V, where the same crossing read 0.31 ns at
+50% and -0.03 ns at 10% before the change.
