@@ -37,13 +37,13 @@ def scan_delays(openings, closings, step=STEP_PS):
 def scan_point(column, trigger, closing, delay, step=STEP_PS):
     """Hits of one gate with pixel k's photon k/8 of a step after the scan delay.
 
-    The gate runs until EDGE_SETTLE after the last closing clock, when both flip-flops of every
-    pixel have settled, and a hit is a pixel that stored 01 there.
+    The gate runs until EDGE_SETTLE after the last closing clock, and a hit is a pixel whose
+    flip-flops stored 01 by then.
     """
     photons = {(pixel, 0): trigger + (delay + pixel * step / len(PIXELS)) * 1e-12 for pixel in PIXELS}
     column.schedule(photons)
     column.run(gates=1, stop=max(closing) + EDGE_SETTLE)
-    return sum(read == (0, 1) for read in column.reads_at(column.wave("time")[-1]))
+    return sum(read == (False, True) for read in column.stored_reads())
 
 
 def scan(column, trigger, closing, code, delays, step=STEP_PS):

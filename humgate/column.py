@@ -275,7 +275,12 @@ class Column:
         """
         self.schedule({(pixel, 0): time for pixel, time in zip(PIXELS, times)})
         self.run(gates=1, stop=max(clocks) + EDGE_SETTLE)
-        return [self.wave(probes(pixel, self.extracted)[pin + "_int"])[-1] > self.supply / 2 for pixel in PIXELS]
+        return [stored[pin == "q_close"] for stored in self.stored_reads()]
+
+    def stored_reads(self):
+        """Both flip-flops of every pixel at the end of the last run, read at their own outputs."""
+        return [tuple(self.wave(probes(pixel, self.extracted)[name])[-1] > self.supply / 2
+                      for name in ("q_open_int", "q_close_int")) for pixel in PIXELS]
 
     def collection_window(self, label, window, opening_offset=OPENING_OFFSET, closing_offset=CLOSING_OFFSET):
         """Both edges of every pixel's collection window, found with photons in this run.
