@@ -87,7 +87,8 @@ The opening shift misses its aim of 30 ps. With 1 ohm and 1 nH in each supply le
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V. vss also returns the avalanche current, 1.9 to 2.8 pC a detection and up to 8.5 mA with all eight pixels firing |
+| vdd, vss | supply | 1.62 V to 1.98 V. vss returns the core, the bias driver, the arming discharge of the eight anodes in every gate and the avalanche current of every detection |
+| vss_timing | supply | Ground of lead_delay, window_delay and trim_bias and of their NMOS bodies, which carries only their own current. Bond it to a pin of its own |
 | trigger | input | A rising edge starts a gate. High for 20 ns typical, 8 ns to 500 ns allowed. The falling edge quenches every pixel again |
 | iref | input | 5 uA reference current sunk by the column into a diode-connected NMOS |
 | trim0..trim4 | input | Static window trim code, trim4 the most significant bit |
@@ -115,7 +116,7 @@ The read time rests on these figures. The closing clock reaches the pixels at mo
 | `bench/collection/` | The drawn core alone with the bias edge swept, and the collection model beside it (`make collection`) |
 | `bench/waveforms/` | One trimmed gate at tt for the datasheet's waveform plot (`make doc/gate_waveforms.png`) |
 | `bench/model/` | Netlist pieces of the model bench: the tree-root loads and the drawn core driven at its roots |
-| `humgate/` | The window model (`model.py`), the production trim procedure (`trim_procedure.py`), the edge-jitter estimate (`jitter.py`), the photon-collection model (`collection.py`), and the Python that the benches share: the ngspice session, waveform measurements, the trim arithmetic and the flip-flop resolution fit |
+| `humgate/` | The window model (`model.py`), the production trim procedure (`trim_procedure.py`), the edge-jitter estimate (`jitter.py`), the photon-collection model (`collection.py`), and the Python that the benches share: the ngspice session, the whole-column runs, the collection-window edge search (`edges.py`), waveform and supply measurements, the trim arithmetic and the flip-flop resolution fit |
 | `signoff/` | The sign-off configurations, the locked limits and the list of open items |
 | `tools/` | The datasheet's plots: layout picture, gate waveforms, model sweeps and the collection curve |
 | `doc/` | The datasheet with its plots, the design review table, the crossed corners and the notes on design failures |
@@ -137,18 +138,18 @@ Every row of the specification is judged by `signoff run signoff/humgate.toml` a
 
 | Bench | Kind | Rows | What it does |
 |---|---|---|---|
-| anode | deck | anode_armed | One dark gate. Each pixel's time to 10% of vex, and the margin from the detector output falling to the opening clock |
-| photon | command | photon_read | Measures each pixel's photon-to-flip-flop delay, then lights every pixel 100 ps into the collection window and mid-window. Also the lift margin from operating points of eight sustained avalanches on one vex source and of the skewed inverter, and the closing flip-flop's resolution from photons stepped onto its capture point |
-| gate_cycle | command | main_typical, main_corners | Four gates 40 ns apart after a settling gate, each pixel seeing no photon, an early, an inside and a late photon in turn. Also the worst delay from a clock edge to an output pin |
-| window | command | window_width, window_width_mismatch, lead, skew, skew_mismatch | Trim search, then widths, leads and skew at the corner's supply and temperature, in one ngspice session |
+| anode | deck | anode_armed, detector_low | One dark gate with the trigger high for the least allowed 8 ns. Each pixel's time to 10% of vex, the margin from the detector output at 10% of vdd to the opening clock, and the re-quench time from the trigger's fall to the anode back within 10% of vex |
+| photon | command | photon_read, walk | Measures each pixel's photon-to-flip-flop delay, then lights every pixel 100 ps into the collection window and mid-window. Also the lift margin from operating points of eight sustained avalanches on one vex source and of the skewed inverter, the closing flip-flop's resolution from photons stepped onto its capture point, and the walk of the photon-to-flip-flop delay with vex moved 50 mV either side |
+| gate_cycle | command | main_typical, main_corners | Four gates 20 ns apart after a settling gate, each pixel seeing no photon, an early, an inside and a late photon in turn. Also the worst delay from a clock edge to an output pin |
+| window | command | window_width, window_width_mismatch, lead, skew, skew_mismatch, detector_low_mismatch, trim_headroom, trim_headroom_mismatch | Trim on the collection window at 27 C and 1.8 V, then both edges of every pixel's collection window at the corner's supply and temperature, found with photons, in one ngspice session. Widths, leads and skew are those of the collection window |
 | power | deck | power | Two 1 us gates with a 1 ns step limit between edges, power over the second plus the reference |
-| supply | deck | opening_shift | A dark gate, then a gate in which all eight pixels fire during arming, with 1 ohm and 1 nH in each supply lead. Opening shift, charge per detection and peak avalanche current |
+| supply | command | opening_shift, closing_shift, dark_edge_shift | Five single gates, with 1 ohm, 1 nH and 1 pF on each of vdd, vss and vss_timing: a dark gate with near-ideal leads and one with the package, every pixel firing as it arms, every pixel firing just inside the collection window. Edge shifts, reads, pin currents, ground excursions, arming charge and charge per detection |
 | model | command | model_agreement, model_yield, edge_jitter | Fits the window model to block simulations at the corner (timing blocks on a grid of supply and temperature at codes 8 and 24, the drawn core driven by the blocks' root edges, fixed-seed mismatch copies of both), trims the whole column and compares widths, draws 10,000 dies for the yield, and estimates the edge jitter from .noise |
-| trim_scan | command | trim_procedure | Scans a photon across the window at codes 12 and 28 in 40 ps steps at 27 C and 1.8 V, pixel k's photon k/8 of a step late, writes the scans in the tester's format, runs `python3 -m humgate.trim_procedure` on them and runs the column at the corner with the code it returns |
+| trim_scan | command | trim_procedure | Scans a photon across the window at codes 12 and 28 in 60 ps steps at 27 C and 1.8 V, pixel k's photon k/8 of a step late, writes the scans in the tester's format, runs `python3 -m humgate.trim_procedure` on them, and finds the collection window at the corner with the code it returns |
 
-`signoff run signoff/column_core.toml` judges the drawn core alone: DRC in Magic and KLayout, LVS, capacitance extraction, and the row core_skew from the core bench, a deck that drives both window edges through 200 ohm into two-inverter drivers with 100 ps edges, with SPAD models on the anodes and 20 fF on each output.
+`signoff run signoff/column_core.toml` judges the drawn core alone: DRC in Magic and KLayout, LVS, capacitance extraction, and the row core_skew from the core bench, which drives the quench, bias and both window edges through 200 ohm into two-inverter drivers with 100 ps edges, with SPAD models on the anodes and 20 fF on each output, and finds both edges of every pixel's collection window with photons.
 
-The collection window is the range of photon times that read 01. Its edges sit one photon-to-flip-flop delay ahead of the clock edges at each pixel, so the benches measure the clock edges and that delay in the same run, and place photons against the collection window.
+The collection window is the range of photon times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at each pixel, and each flip-flop adds its own capture offset. The window, trim_scan and core benches find both edges of every pixel with photons (`humgate/edges.py`): the eight pixels' photons are first spread across an edge, where the count of early reads places the pixels' common offset, and each pixel then bisects its own edge to 1 ps, all eight in parallel in one ngspice session. The photon and gate-cycle benches place their photons from the clock edges and each pixel's detector delay in the same run.
 
 Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.54 ns at worst, at ss_000C_1v62). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it (85.7 ps at worst, at ff_000C_1v98, and over 25 ps at three corners). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
 

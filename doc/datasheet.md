@@ -34,7 +34,8 @@ The lead_delay block is a MIM ramp discharged by a mirror of the reference, and 
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V. vss also returns the avalanche current, 1.9 to 2.8 pC a detection and up to 8.5 mA with all eight pixels firing |
+| vdd, vss | supply | 1.62 V to 1.98 V. vss returns the core, the bias driver, the arming discharge of the eight anodes (@@ARMQ pC a gate, up to @@ARMI mA at the pin) and the avalanche current (@@DETQ pC a detection, up to @@AVAI mA with all eight pixels firing) |
+| vss_timing | supply | Ground of the timing blocks (lead_delay, window_delay and trim_bias) and of their NMOS bodies. It carries only their own current, up to @@TIMI mA. Bond it to a pin of its own and join it to vss on the board |
 | trigger | input | A rising edge starts a gate. High for 20 ns typical, 8 ns to 500 ns allowed. The falling edge quenches every pixel again |
 | iref | input | 5 uA reference current sunk by the column into a diode-connected NMOS |
 | trim0..trim4 | input | Static window trim code, trim4 the most significant bit |
@@ -50,9 +51,12 @@ The lead_delay block is a MIM ramp discharged by a mirror of the reference, and 
 | Temperature | 0 | 27 | 85 | C |
 | Gate rate | | 1 | | MHz |
 | Trigger high time | 8 | 20 | 500 | ns |
+| Trigger low time | @@TLOW | | | ns |
 | Trigger source, as benched | | 200 ohm, 100 ps edges | | |
 | Reference current iref, as benched | | 5 uA with 10 Mohm | | |
 | SPAD excess bias vex, as benched | 1.4 | 1.5 | | V |
+| Source impedance of vex for the eight cathodes, as benched | | 10 | | ohm |
+| Package, as benched for the supply figures | | 1 ohm, 1 nH and 1 pF on each of vdd, vss and vss_timing | | |
 | Load on each output | | 20 | | fF |
 
 ## Gate timing
@@ -101,16 +105,16 @@ Run the procedure on the scans, giving each file with the code at which it was t
 python3 -m humgate.trim_procedure 12:scan_code12.csv 28:scan_code28.csv
 ```
 
-It prints the rising and falling 50% points and the width of each scan, fits the trim law through the widths, and prints the code whose predicted width is nearest 600 ps as its last line, `code = N`. The 50% level lies halfway between the scan's baseline and its plateau, so a scan with dark counts or a low detection efficiency is measured correctly. The edges are interpolated linearly at that level.
+It prints the rising and falling 50% points, the width of each scan and their standard errors from the counts, fits the trim law through the widths, and prints the code whose predicted width is nearest 600 ps as its last line, `code = N`. The 50% level lies halfway between the scan's baseline and its plateau, so a scan with dark counts or a low detection efficiency is measured correctly. Each edge is fitted over its whole transition, every point weighted by its counting statistics: a clipped linear ramp where two points or more stand clear of both levels, and otherwise the centroid of the transition.
 
 The procedure refuses a scan, prints the reason and exits with a non-zero status when:
 
 - fewer than three points lie below the 50% level before the rising side or after the falling side (a truncated scan),
-- the plateau does not stand clearly above the baseline, or the scan holds more than one window,
+- the plateau does not stand five counting sigmas of one point above the baseline, or the scan holds more than one window,
 - the header is not `delay_ps,hits,shots`, a field is missing or not a number, hits exceed shots, shots are zero, or the delays do not rise strictly,
 - a code lies outside 0 to 31, is given twice, or the fitted width does not fall as the code rises.
 
-No code is printed for a refused set of scans. Scan the window in steps of 40 ps or less. When the scan comes from a noiseless simulation, offset pixel k's pulse by k/8 of the step, so that the summed scan has intermediate levels on each edge and each 50% point lands within about 0.15 of a step.
+No code is printed for a refused set of scans. When the counts are noisy, scan in steps of at most half the width of the window's edges. When the scan comes from a noiseless simulation, offset pixel k's pulse by k/8 of the step, so that the summed scan has intermediate levels on each edge and each 50% point lands within 1/16 of a step.
 
 The trim_scan bench does exactly this in ngspice at 27 C and 1.8 V in each corner's process, hands the scans to the command, and runs the column at the corner with the returned code.
 
@@ -158,6 +162,28 @@ Every row of the specification, with its limit, its worst figure over the five c
 ## Power
 
 The column draws 64.9 uW at tt, 27 C and 1.8 V with a 1 MHz gate rate and no photons, the 9 uW of the reference current included, against the 100 uW of the specification. The largest share is the lead_delay ramp's mirror leg, 19 uA that flow continuously so that the reference node is never kicked. Each detection adds 1.95 to 2.78 pC from the SPAD's excess-bias supply through vss, and all eight pixels firing at once draw up to 8.5 mA.
+
+## Supplies and package
+
+The timing blocks return on vss_timing, a ground pin of their own that carries only their own current, and their NMOS bodies sit on it. Everything that moves charge in a gate returns on vss: the arming discharge of the eight anodes at the start of every gate, dark or lit, and the avalanche current of every detection. Three MIM capacitors of 30 x 30 um (5.4 pF in all) with about 14 ohm of poly in series decouple vdd to vss_timing, and the resistor damps the ring of that capacitance with a 1 nH lead.
+
+The supply bench puts 1 ohm, 1 nH and 1 pF of pad capacitance on each of vdd, vss and vss_timing, and compares gates at every corner:
+
+| Figure | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
+|---|---|---|---|---|---|
+@@SUPPLYTABLE
+
+The bounce flips no stored read in any of these gates. The window edges of a dark gate still move by up to @@DARKMAX ps against near-ideal leads, because the arming discharge rings the package leads for several nanoseconds while the lead_delay ramp runs. Keep the supply leads short and decouple vdd to vss and vdd to vss_timing on the board.
+
+## Walk with excess bias
+
+The collection window moves earlier as the SPAD's excess bias rises, because the avalanche lifts the anode toward a level in proportion to vex and the skewed inverter switches at a fixed fraction of it. The photon bench moves vex by 50 mV either side of the corner's value:
+
+| Figure | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
+|---|---|---|---|---|---|
+| Walk of the collection window, ps per 100 mV of vex | @@WALK |
+
+SPADs that differ in breakdown voltage sit at excess biases that differ by the same amount, since their cathodes share one supply. A spread of breakdown voltage across the eight SPADs therefore adds skew to the collection window: a spread of 50 mV peak to peak adds about @@WALKTT ps at tt and up to @@WALKMAX ps at ss 0 C, on top of the skew rows. The aim of 15 ps per 100 mV is not met (`doc/failures/pixel-walk.rst`).
 
 ## Layout
 
