@@ -107,7 +107,7 @@ save v(vdd) v(photon) v(xpix.det) v(clk_open) v(clk_close) v(q_open) v(q_close)
 save v(xpix.xff_open.clki) v(xpix.xff_open.clkb) v(xpix.xff_open.master)
 
 * find the clock edges at the pins and the clock phase edge
-tran 10p 4.2n
+tran 10p 5n
 meas tran topen when v(clk_open)=0.5*v(vdd)[0] rise=1
 meas tran tclose when v(clk_close)=0.5*v(vdd)[0] rise=1
 meas tran tclki10 when v(xpix.xff_open.clki)=0.1*v(vdd)[0] rise=1 td=3.2n
@@ -121,7 +121,7 @@ set tclose = $&tclose
 let trial = $topen - 100e-12
 alterparam tphoton = $&trial
 reset
-tran 10p 4.2n
+tran 10p 5n
 meas tran tphoton_edge when v(photon)=0.5 rise=1
 meas tran tdet when v(xpix.det)=0.5*v(vdd)[0] rise=1
 let photon_to_det_ps = (tdet-tphoton_edge)*1e12
