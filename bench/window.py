@@ -53,7 +53,7 @@ def trim_collection(column, label):
     offsets = {}
     for pin, clocks, centre in (("q_open", opening, OPENING_OFFSET), ("q_close", second_closing, CLOSING_OFFSET)):
         estimates = [clock - delay for clock, delay in zip(clocks, delays)]
-        offsets[pin], _ = edges.shared_offset(lambda times: column.edge_reads(times, pin, clocks), estimates,
+        offsets[pin], _, _ = edges.shared_offset(lambda times: column.edge_reads(times, pin, clocks), estimates,
                                               centre, TRIM_SPAN)
     excess = (offsets["q_close"] - offsets["q_open"]) * 1e12
 

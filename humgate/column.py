@@ -301,9 +301,10 @@ class Column:
         for pin, clocks, offset in (("q_open", window.opening, opening_offset),
                                     ("q_close", window.closing, closing_offset)):
             estimates = [clock - delay for clock, delay in zip(clocks, window.delays)]
-            offset, _ = edges.shared_offset(probe(pin, clocks), estimates, offset, SHARED_SPAN)
+            offset, _, seen = edges.shared_offset(probe(pin, clocks), estimates, offset, SHARED_SPAN)
             estimates = [estimate + offset for estimate in estimates]
-            found.append(edges.middles(edges.search(probe(pin, clocks), estimates, EDGE_STEP, EDGE_RESOLUTION)))
+            found.append(edges.middles(edges.search(probe(pin, clocks), estimates, EDGE_STEP, EDGE_RESOLUTION,
+                                                    seen=seen)))
         print(f"{label}: collection window found in {counted[0]} transients", flush=True)
         return Collection(window.trigger, found[0], found[1], window.opening, window.closing, counted[0])
 

@@ -10,14 +10,15 @@ class EdgeSearchError(ValueError):
     pass
 
 
-def search(probe, estimates, step, resolution, probes=12, reach=None):
+def search(probe, estimates, step, resolution, probes=12, reach=None, seen=None):
     """Find the photon time at which every pixel's read changes, all pixels in parallel.
 
     probe(times) lights pixel k at times[k] and returns one flag a pixel, true where the photon
     read on the early side of that pixel's edge. Each pixel starts at its estimate, walks out
     in doubling steps until its read changes, then halves its bracket to the resolution. A pixel
     that has converged keeps a photon at the middle of its bracket, so every probe lights every
-    pixel alike. Returns one Bracket a pixel.
+    pixel alike. seen gives one earlier (time, flag) read a pixel, or None, which bounds its
+    bracket from the start. Returns one Bracket a pixel.
     """
     estimates = list(estimates)
     if not estimates:
@@ -32,6 +33,20 @@ def search(probe, estimates, step, resolution, probes=12, reach=None):
     late = [None] * len(estimates)
     reaches = [step] * len(estimates)
     times = list(estimates)
+
+    # start from the reads already made, and never probe a side already known
+    for pixel, read in enumerate(seen or [None] * len(estimates)):
+        if read is None:
+            continue
+        time, flag = read
+        if not isinstance(flag, bool):
+            raise EdgeSearchError(f"pixel {pixel}: read {flag!r} is not a flag")
+        if flag:
+            early[pixel] = time
+            times[pixel] = max(times[pixel], time + step)
+        else:
+            late[pixel] = time
+            times[pixel] = min(times[pixel], time - step)
 
     for count in range(1, probes + 1):
         flags = list(probe(list(times)))
@@ -81,7 +96,8 @@ def shared_offset(probe, estimates, centre, span, passes=4):
     Pixel k's photon comes at its estimate plus the k-th of evenly spaced points across the span
     about centre, and the count of early reads places the offset within half a spacing, as the
     summed hits of a tester's scan place an edge. A count of none or all moves the span on by
-    its width less one spacing, so that an edge between two spans is still found. Returns the offset and the spacing.
+    its width less one spacing, so that an edge between two spans is still found. Returns the
+    offset, the spacing and each pixel's (time, flag) read of the last pass.
     """
     estimates = list(estimates)
     count = len(estimates)
@@ -93,7 +109,8 @@ def shared_offset(probe, estimates, centre, span, passes=4):
 
     for _ in range(passes):
         offsets = [centre - span / 2 + (pixel + 0.5) * spacing for pixel in range(count)]
-        flags = list(probe([estimate + offset for estimate, offset in zip(estimates, offsets)]))
+        times = [estimate + offset for estimate, offset in zip(estimates, offsets)]
+        flags = list(probe(times))
         if len(flags) != count:
             raise EdgeSearchError(f"the probe returned {len(flags)} reads for {count} pixels")
         for pixel, flag in enumerate(flags):
@@ -105,5 +122,5 @@ def shared_offset(probe, estimates, centre, span, passes=4):
         elif early == count:
             centre += span - spacing
         else:
-            return centre - span / 2 + early * spacing, spacing
+            return centre - span / 2 + early * spacing, spacing, list(zip(times, flags))
     raise EdgeSearchError(f"no edge within {passes} spans of {span:g} about the estimates")

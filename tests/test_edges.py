@@ -75,7 +75,7 @@ def test_shared_offset_known_answer():
     for offset in (-13.0, 7.0, 29.5):
         edges = [estimate + offset for estimate in estimates]
         print(f"shared offset of {offset} ps from a span of 32 ps about 4 ps")
-        found, spacing = shared_offset(threshold_probe(edges), estimates, 4.0, 32.0)
+        found, spacing, _ = shared_offset(threshold_probe(edges), estimates, 4.0, 32.0)
         assert spacing == 4.0
         assert abs(found - offset) <= spacing / 2
 
@@ -83,7 +83,7 @@ def test_shared_offset_known_answer():
 def test_shared_offset_of_unequal_edges_in_both_orders():
     estimates = [0.0] * 8
     for edges in ([-6, -4, -2, 0, 2, 4, 6, 8], [8, 6, 4, 2, 0, -2, -4, -6]):
-        found, spacing = shared_offset(threshold_probe(edges), estimates, 0.0, 32.0)
+        found, spacing, _ = shared_offset(threshold_probe(edges), estimates, 0.0, 32.0)
         # the count places the median of the pixels' offsets
         assert abs(found - 1.0) <= spacing
 
@@ -93,3 +93,25 @@ def test_shared_offset_fails_without_an_edge():
         shared_offset(threshold_probe([1e6] * 8), [0.0] * 8, 0.0, 32.0, passes=3)
     with pytest.raises(EdgeSearchError, match="not a flag"):
         shared_offset(lambda times: [None] * len(times), [0.0] * 8, 0.0, 32.0)
+
+
+def test_earlier_reads_bound_the_search():
+    edges = [3.4, -2.6, 0.2, 5.9]
+    seen = [(2.0, True), (-1.0, False), None, (7.0, False)]
+    calls = []
+    brackets = search(threshold_probe(edges, calls), [0.0] * 4, 1.0, 1.0, seen=seen)
+    for edge, bracket in zip(edges, brackets):
+        assert bracket.early < edge <= bracket.late
+    # no pixel is probed on a side that its earlier read already settled
+    assert all(times[0] > 2.0 and times[1] < -1.0 and times[3] < 7.0 for times in calls)
+
+
+def test_shared_pass_reads_come_back_with_their_times():
+    estimates = [10.0 * pixel for pixel in range(8)]
+    edges = [estimate + 5.0 for estimate in estimates]
+    offset, spacing, reads = shared_offset(threshold_probe(edges), estimates, 0.0, 16.0)
+    assert len(reads) == 8
+    for (time, flag), edge in zip(reads, edges):
+        assert flag == (time < edge)
+    with pytest.raises(EdgeSearchError, match="not a flag"):
+        search(threshold_probe([1.0]), [0.0], 1.0, 1.0, seen=[(0.0, "early")])
