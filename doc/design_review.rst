@@ -291,8 +291,16 @@ schematics.
        each lead at ff 0 C the core's ground jumped 0.40 V, vdd drooped 0.28 V and the dark
        gate's lead moved by 22 ps.
      - serious
-     - @@W1FIX
-     - @@W1COV
+     - lead_delay, window_delay and trim_bias return on vss_timing, a ground pin of their
+       own, with their NMOS bodies, and 5.4 pF of MIM with 14 ohm in series decouples vdd
+       to vss_timing. The bias driver stays on vss, and its output PMOS is 10 um instead
+       of 24 um, which slows the bias edge and lowers the arming peak at ff 0 C from 22.3
+       to 19.1 mA within row anode_armed (``doc/failures/timing-bias-slew.rst``,
+       ``doc/failures/timing-supply-coupling.rst``).
+     - The supply bench with 1 ohm, 1 nH and 1 pF at each of vdd, vss and vss_timing at
+       every corner: ``supply.opening_shift_ps`` and ``supply.closing_shift_ps`` (stretch
+       rows, at most 30 ps), ``supply.reads_correct`` (row bounce_reads, 24 of 24), and
+       ``supply.dark_edge_shift_ps`` (stretch row dark_edge_shift, at most 10 ps). @@W1
    * - W2
      - The detector-low margin was taken at 50% of the swing. At ss 85 C the detector output
        reached 10% only 0.21 ns before the opening clock, while the opening flip-flop's
@@ -375,7 +383,7 @@ schematics.
      - serious
      - The avalanche current and the arming discharge stay on vss, and the timing blocks
        move to vss_timing with their NMOS bodies.
-     - @@B3
+     - The supply bench at every corner, as W1. @@B3
    * - B4
      - With the late clock of a background window, a read at 6 ns leaves only three
        resolution time constants.
