@@ -22,8 +22,12 @@ array set size {
     bias   {nfet_01v8_lvt 4.5 0.15 2}
     sensen {nfet_01v8_lvt 10 0.15 2}
     sensep {pfet_01v8 0.42 0.15 1}
-    detn   {nfet_01v8_lvt 1.2 0.15 1}
-    detp   {pfet_01v8 2.5 0.15 1}
+    detn   {nfet_01v8_lvt 0.72 0.15 1}
+    detp   {pfet_01v8 1.5 0.15 1}
+    buffern {nfet_01v8 1.5 0.15 1}
+    bufferp {pfet_01v8 1.0 0.15 1}
+    drivern {nfet_01v8 1.0 0.15 1}
+    driverp {pfet_01v8 3.5 0.15 1}
 }
 variable biasres {w 2 l 26}
 variable senseres {l 16}
@@ -231,13 +235,38 @@ proc draw_ff {} {
 # front-end device origins; all but the bias switch move with the shift
 variable at
 array set at {
-    bias {20.87 5.825} sensen {44.6 8.0} detn {42.6 11.755} detp {42.6 18.57}
+    bias {20.87 5.825} sensen {44.6 8.0}
     quench {45.6 18.82} sensep {23.6 17.53} senseres {31.5 12.9}
+}
+
+# Detector inverter and buffer columns, each with its output line on the right
+# and the top of its NMOS. The buffer lies below the sense resistor, so its NMOS
+# ends 0.525 um clear of the resistor's implant and its gate contacts 0.48 um
+# clear of the resistor's poly.
+variable inverters {
+    detn detp 42.6 43.25 12.2
+    buffern bufferp 38.2 38.85 11.2
+    drivern driverp 36.6 37.25 11.2
+}
+
+# draw an inverter column: NMOS below the resistors with its gate contact on
+# top, PMOS in the well with its contact below, joined by a metal1 gate line
+proc inverter {n p x out top} {
+    variable size
+    set yn [expr {$top - [lindex $size($n) 1]}]
+    lassign [nmos $n $x $yn] ntop npad0 npad1
+    lassign [pmos $p $x 17.5] ptop ppad0 ppad1
+    vwire metal1 [expr {$x-0.22}] 1.65 $ntop 0.23
+    vwire metal1 [expr {$x-0.22}] [expr {$ptop-0.5}] 21.65 0.23
+    rect metal1 [expr {$x+0.105}] $yn [expr {$out+0.13}] $ntop
+    rect metal1 [expr {$x+0.105}] 17.5 [expr {$out+0.13}] $ptop
+    vwire metal1 $x $npad0 $ppad1
+    vwire metal1 $out [expr {min($yn, 10.34)}] $ptop
 }
 
 # draw the pixel: two flip-flops, the front end, rails, through-lines and pins
 proc draw_pixel {} {
-    foreach name {W H at biasres senseres shift size ox} {variable $name}
+    foreach name {W H at biasres senseres shift size ox inverters} {variable $name}
     draw_ff
     puts "pixel: drawing the front end"
     load pixel
@@ -274,10 +303,10 @@ proc draw_pixel {} {
     via1 20.7 3.3 h
     rect metal1 20.965 8.235 21.255 8.6
 
-    # route det from the front end to both flip-flops
+    # route det from the buffer to both flip-flops
     vwire metal2 18.8 9.77 15.23 0.3
     via2 18.8 10.5
-    hwire metal3 18.6 [expr {42.95 + $shift}] 10.5 0.3
+    hwire metal3 18.6 [expr {36.95 + $shift}] 10.5 0.3
 
     # route quench_b, supply the front-end PMOS, extend rails and taps
     hwire metal3 13.5 [expr {45.25 + $shift}] 17.18 0.3
@@ -292,7 +321,7 @@ proc draw_pixel {} {
 
     # move to the right-hand group
     set ox $shift
-    foreach name {sensen detn detp quench sensep} {dev $name {*}$at($name)}
+    foreach name {sensen quench sensep} {dev $name {*}$at($name)}
     place senseres res_high_po_0p35 {*}$at(senseres) 90 $senseres
 
     # join the two fingers of the sense pull-down above its diffusion
@@ -329,17 +358,22 @@ proc draw_pixel {} {
     hwire metal2 44.85 45.76 17.18 0.32
     via2 45.05 17.18
 
-    # route the detector inverter and its output
-    vwire metal1 42.38 1.65 11.6 0.23
-    rect metal1 42.705 11.6 43.38 12.2
-    vwire metal1 42.38 20.0 21.65 0.23
-    rect metal1 42.705 17.5 43.38 20.0
-    vwire metal1 42.6 12.36 17.295
+    # draw the detector inverter and the buffer, and join sense to the first
+    foreach {n p x out top} $inverters {inverter $n $p $x $out $top}
     rect metal1 41.4 12.775 42.6 13.46
-    vwire metal1 43.25 10.34 20.0
-    via1 43.25 10.5
-    rect metal2 42.55 10.3 43.41 10.7
-    via2 42.75 10.5
+
+    # link det_early and det_b on metal2 over the bias resistor
+    via1 43.25 15.2
+    hwire metal2 38.04 43.41 15.2 0.32
+    via1 38.2 15.2
+    via1 38.85 14.3
+    hwire metal2 36.44 39.01 14.3 0.32
+    via1 36.6 14.3
+
+    # take det down to its route
+    via1 37.25 10.5
+    rect metal2 36.55 10.3 37.41 10.7
+    via2 36.75 10.5
 
     # route pullup from the pull-up PMOS to the resistor, and its source to vdd
     set so [expr {[lindex $size(sensep) 2]/2 + 0.145}]
@@ -382,7 +416,8 @@ proc draw_pixel {} {
         label $name c $layer
         port make [incr n]
     }
-    foreach {name x} [list det [expr {43.25+$shift}] sense [expr {42.6+$shift}]] {
+    foreach {name x} [list det [expr {37.25+$shift}] det_b [expr {38.85+$shift}] \
+                          det_early [expr {43.25+$shift}] sense [expr {42.6+$shift}]] {
         box values ${x}um 15.0um ${x}um 15.0um
         label $name c metal1
     }

@@ -35,14 +35,30 @@ xsensep pullup anode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsenseres pullup sense vss sky130_fd_pr__res_high_po_0p35 l=16
 
-* detector output
-* Strong PMOS for the photon edge into both flip-flops. The LVT NMOS pulls det
-* to 10% of vdd while sense is still well short of vdd, which it reaches only
-* slowly through the pull-up. A 0.6 um standard NMOS left det above 10% until
-* after the opening at fs 85 C 1.62 V.
-xdetn det sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
-xdetp det sense vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
-+ ad=0.725 as=0.725 pd=5.58 ps=5.58
+* detector inverter
+* The LVT NMOS takes det_early below the buffer's threshold while sense is
+* still well short of vdd, which it reaches only slowly through the pull-up.
+* The PMOS drives only the buffer's first gate, so it is kept at 1.5 um to
+* load sense lightly, with the NMOS scaled to hold the threshold.
+xdetn det_early sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.72 l=0.15
++ ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xdetp det_early sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* detector buffer
+* The flip-flops compare det against their own thresholds, so mismatch there
+* turns into capture offset in proportion to det's slope. The buffer gives
+* them a fast edge and takes the det route off the detector inverter.
+* Wide NMOS for the falling det_b, which is the photon edge
+xbuffern det_b det_early vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbufferp det_b det_early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Strong PMOS for the rising det into the route and both flip-flops. The
+* NMOS only has to take det low at arming, long before the opening.
+xdrivern det det_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdriverp det det_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15
++ ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 .ends pixel_frontend

@@ -11,6 +11,7 @@ Pixel flip-flop capture points with a SPAD model
 .param cw_clkb = 7.3f cw_clki = 6.3f cw_master = 3.4f cw_master_b = 4.1f cw_master_fb = 1.7f
 .param cw_slave = 4.6f cw_slave_b = 2.0f cw_slave_fb = 1.5f cw_q = 1.9f cw_qb = 1.9f
 .param cw_sense = 6.1f cw_tail = 4.6f cw_anode = 7.6f cw_out = 4.6f
+.param cw_early = 2.0f cw_det_b = 2.0f
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -76,6 +77,8 @@ cq_close q_close vss 20f
 canode anode vss {cw_anode}
 cdet xpix.det vss {cw_det}
 csense xpix.xfe.sense vss {cw_sense}
+cearly xpix.xfe.det_early vss {cw_early}
+cdet_b xpix.xfe.det_b vss {cw_det_b}
 ctail xpix.xfe.tail vss {cw_tail}
 cout_open q_open vss {cw_out}
 cout_close q_close vss {cw_out}
@@ -156,8 +159,11 @@ foreach index 0 1
   meas tran qend find v(q_$edge) at=$read_at
   meas tran tdet when v(xpix.det)=0.5*v(vdd)[0] rise=1
   meas tran tpin when v(clk_$edge)=0.5*v(vdd)[0] rise=1
+  meas tran tphoton_edge when v(photon)=0.5 rise=1
   let offset = (tpin-tdet)*1e12
   set capture = $&offset
+  let lead = (tpin-tphoton_edge)*1e12
+  set photon_lead = $&lead
   if qend lt 0.5*v(vdd)[0]
     set valid = 0
     echo "pixel_capture: $edge flip-flop misses a photon 150 ps ahead of its capture point"
@@ -182,20 +188,25 @@ foreach index 0 1
     if qend gt 0.5*v(vdd)[0]
       meas tran tdet when v(xpix.det)=0.5*v(vdd)[0] rise=1
       meas tran tpin when v(clk_$edge)=0.5*v(vdd)[0] rise=1
+      meas tran tphoton_edge when v(photon)=0.5 rise=1
       let offset = (tpin-tdet)*1e12
       set capture = $&offset
+      let lead = (tpin-tphoton_edge)*1e12
+      set photon_lead = $&lead
       set pass_at = $trial_value
     else
       set fail_at = $trial_value
     end
   end
   let bracket = ($fail_at - $pass_at)*1e12
-  echo "pixel_capture: $edge bracket $&bracket ps, offset $capture ps"
+  echo "pixel_capture: $edge bracket $&bracket ps, offset $capture ps, photon lead $photon_lead ps"
   if $valid eq 1
     if $index eq 0
       echo "capture_open_ps = $capture"
+      echo "photon_open_ps = $photon_lead"
     else
       echo "capture_close_ps = $capture"
+      echo "photon_close_ps = $photon_lead"
     end
   end
 end
