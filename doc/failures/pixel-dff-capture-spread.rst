@@ -34,9 +34,50 @@ sample moved with the same sign as in the drawn flip-flop and its spread did
 not shrink, so the slow clock phases are not the main source of the spread.
 The faster version was not kept.
 
-The offset is still open. In the faster version the opening and closing
+In the faster version the opening and closing
 flip-flops of one pixel differ by up to 37 ps in the same sample, so the cause lies in the devices of
 each flip-flop that compare the detector's slow edge (about 6 mV/ps at the
-master) against the closing gate. The next steps are a sensitivity run that
-holds all but one device of the flip-flop at its nominal parameters, and a
-longer input gate or a wider master inverter once that device is known.
+master) against the closing gate. 
+Detector buffer
+---------------
+
+The slow edge is cured at its source. The detector inverter (xdetn, xdetp)
+now drives its own output det_early, and two inverters between det_early and
+det drive the det route and both flip-flops. The net that feeds the
+flip-flops keeps the name det, so every bench still probes it there.
+
+| device | size (um) | role |
+|---|---|---|
+| xdetn | 0.72 LVT | pulls det_early low at arming |
+| xdetp | 1.5 | raises det_early, the photon edge |
+| xbuffern | 1.5 | pulls det_b low, the photon edge |
+| xbufferp | 1.0 | raises det_b at arming |
+| xdrivern | 1.0 | pulls det low at arming |
+| xdriverp | 3.5 | raises det into the route and both flip-flops |
+
+Once det is buffered its 50% crossing no longer marks the photon, so the
+pixel_capture bench also prints the photon lead of each flip-flop
+(photon_open_ps, photon_close_ps), which is the clock pin's 50% crossing less
+the photon's for the last photon that was taken. This is the quantity that
+the skew rows see. For the unbuffered pixel it was taken as the capture
+offset plus the sample's photon_to_det_ps, because that run predates the
+new figures and the detector delay does not depend on the photon time.
+
+| pixel, samples 1 to 10 at ss_000C_1v62 | photon_to_det mean | sigma | capture offset sigma, open / close | photon lead sigma, open / close |
+|---|---|---|---|---|
+| unbuffered | 324 ps | 3.9 ps | 6.8 / 7.3 ps | 9.5 / 6.7 ps |
+| buffered | 390 ps | 3.8 ps | 3.0 / 4.0 ps | 5.5 / 5.9 ps |
+
+The buffer halves the flip-flops' share, but the photon lead is still
+above the 4 ps aim. What remains is the detector path's own spread (3.8 ps)
+and about 3 ps in each flip-flop, some of it from the mismatch of the
+internal clock inverters (tclki10 varies by 6.3 ps against 4.7 ps at the
+clock pin). The capture_open_spread and capture_close_spread rows still
+miss their 2 ps.
+
+A second sizing kept the original detector inverter (1.2 um LVT and 2.5 um)
+with a 2 um xbuffern. It was 19 ps faster, but three of its twenty capture
+points moved by 12 to 20 ps against the first sizing while all the others
+agreed within 0.1 ps, which points at a read that is not monotonic in the
+photon time near the capture point. Its sigmas were 8.0 and 9.2 ps. It was
+not kept, and the cause of the outliers has not been found.
