@@ -7,11 +7,11 @@ Pixel flip-flop capture points with a SPAD model
 .param tphoton = 3n
 
 * wire loads of the drawn core, from its extraction
-.param cw_det = 12.3f cw_pin = 4.0f cw_stem = 12.0f cw_limb = 18.4f
+.param cw_det = 12.1f cw_pin = 4.0f cw_stem = 12.0f cw_limb = 18.4f
 .param cw_clkb = 7.3f cw_clki = 6.3f cw_master = 3.4f cw_master_b = 4.1f cw_master_fb = 1.7f
 .param cw_slave = 4.6f cw_slave_b = 2.0f cw_slave_fb = 1.5f cw_q = 1.9f cw_qb = 1.9f
 .param cw_sense = 6.1f cw_tail = 4.6f cw_anode = 7.6f cw_out = 4.6f
-.param cw_early = 2.0f cw_det_b = 2.0f
+.param cw_early = 3.9f cw_det_b = 3.3f
 
 * supplies
 vsupply vdd 0 {vdd}

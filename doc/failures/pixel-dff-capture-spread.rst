@@ -66,14 +66,30 @@ new figures and the detector delay does not depend on the photon time.
 | pixel, samples 1 to 10 at ss_000C_1v62 | photon_to_det mean | sigma | capture offset sigma, open / close | photon lead sigma, open / close |
 |---|---|---|---|---|
 | unbuffered | 324 ps | 3.9 ps | 6.8 / 7.3 ps | 9.5 / 6.7 ps |
-| buffered | 390 ps | 3.8 ps | 3.0 / 4.0 ps | 5.5 / 5.9 ps |
+| buffered | 411 ps | 4.0 ps | 3.0 / 4.1 ps | 5.7 / 6.1 ps |
 
-The buffer halves the flip-flops' share, but the photon lead is still
-above the 4 ps aim. What remains is the detector path's own spread (3.8 ps)
-and about 3 ps in each flip-flop, some of it from the mismatch of the
+The buffered run uses the extracted wire loads of the new nets (det
+12.1 fF, det_early 3.9 fF, det_b 3.3 fF). The buffer halves the flip-flops'
+share, but the photon lead still misses the 4 ps of rows photon_open_spread
+and photon_close_spread. What remains is the detector path's own spread
+(4.0 ps), which is common to both flip-flops of a pixel, and 3 to 4 ps in
+each flip-flop, some of it from the mismatch of the
 internal clock inverters (tclki10 varies by 6.3 ps against 4.7 ps at the
 clock pin). The capture_open_spread and capture_close_spread rows still
 miss their 2 ps.
+
+In the whole column at ss_000C_1v62, with the drawn core extracted, the
+buffer moved the photon bench's photon_to_ff_ps from 333 ps to 430 ps, and
+the window bench gave the skews below. Samples 1 and 2 got worse, so the buffer alone
+does not hold the skew_mismatch row. Within one sample the photon_to_ff_ps
+of the eight pixels still spans 10 to 24 ps, and the widths of single pixels
+stand out by up to 25 ps, which points at the detector path and at single
+flip-flops rather than at the clock (clock_skew_ps 3 to 9 ps).
+
+| sample | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| skew_ps, unbuffered | 26.8 | 21.2 | 24.6 | 28.3 | 30.9 |
+| skew_ps, buffered | 29.1 | 24.1 | 15.0 | 27.8 | 20.0 |
 
 A second sizing kept the original detector inverter (1.2 um LVT and 2.5 um)
 with a 2 um xbuffern. It was 19 ps faster, but three of its twenty capture
