@@ -270,7 +270,14 @@ schematics.
        which each pixel's read changes, found with photons at both edges of every pixel
        (``humgate/edges.py``, ``Column.collection_window``). The photons of a first run
        spread across each edge place the pixels' common offset, and each pixel then
-       bisects its own edge to 1 ps, all eight in parallel in one ngspice session.
+       bisects its own edge to 1 ps, all eight in parallel in one ngspice session. On the
+       collection window the skew reached 30.9 ps in the first eight samples at ss 0 C,
+       most of it in each flip-flop's own capture point, which the detector's slow edge
+       (6 mV/ps at the master) turned from millivolts of mismatch into picoseconds.
+       Faster clock phases inside the flip-flop did not help. A buffer of two inverters
+       now gives both flip-flops a fast edge, which halved the flip-flops' share of the
+       spread, from 6.8 and 7.3 ps to 3.0 and 4.1 ps sigma at ss 0 C, at about 100 ps of
+       photon-to-flip-flop delay (``doc/failures/pixel-dff-capture-spread.rst``).
      - ``window.skew_ps`` (rows skew and skew_mismatch), ``core.skew_ps`` (row core_skew)
        and ``trim_scan.width_ps``. @@F9
    * - F10
@@ -306,9 +313,10 @@ schematics.
        reached 10% only 0.21 ns before the opening clock, while the opening flip-flop's
        master resolves 0.34 ns before it.
      - serious
-     - The margin is taken at 10% of vdd. The det inverter's NMOS is an LVT device of
-       1.2 um instead of a 0.6 um standard one, and the bias resistor 2 x 26 um to keep
-       the lift (``doc/failures/pixel-detector-fall.rst``).
+     - The margin is taken at 10% of vdd. The detector inverter's NMOS is an LVT device
+       instead of a 0.6 um standard one, and the bias resistor 2 x 26 um to keep the lift
+       (``doc/failures/pixel-detector-fall.rst``). For F9 the detector inverter now drives
+       a buffer of two inverters, which drives det, its route and both flip-flops.
      - ``anode.det_low_margin_ns`` (row detector_low) and ``window.detector_low_ns`` in
        every slow sample (row detector_low_mismatch), at least 0.3 ns. @@W2
    * - W3
