@@ -97,3 +97,19 @@ points moved by 12 to 20 ps against the first sizing while all the others
 agreed within 0.1 ps, which points at a read that is not monotonic in the
 photon time near the capture point. Its sigmas were 8.0 and 9.2 ps. It was
 not kept, and the cause of the outliers has not been found.
+
+Whole column in the slow samples
+--------------------------------
+
+With the buffer, the window bench of ``signoff run signoff/humgate.toml`` in ``.ci/run``
+gave a collection-window skew of 11.6 to 42.3 ps over the first 21 mismatch samples at
+ss_000C_1v62, against 3.4 to 9.0 ps between the clock pins of the same runs. Three samples
+exceed the 30 ps of row skew_mismatch: 42.3 ps (sample 7), 39.0 ps (sample 13) and
+30.9 ps (sample 20). In sample 7 the opening edges of the eight pixels span 42.3 ps while
+their photon-to-flip-flop delays span 19 ps, so the flip-flops' own capture points still
+carry about half of the spread. The row stays open with these two attempts recorded.
+
+The next attempts are a sensitivity run of the flip-flop that holds every device but one
+at its nominal parameters, to find the device that dominates its capture offset, larger
+devices there, and a lower spread of the detector path's delay, whose bias resistor
+dominates it and cannot grow within the 25 um pitch as drawn.
