@@ -107,6 +107,7 @@ def shared_offset(probe, estimates, centre, span, passes=4):
         raise EdgeSearchError("the span must be positive")
     spacing = span / count
 
+    moved = 0
     for _ in range(passes):
         offsets = [centre - span / 2 + (pixel + 0.5) * spacing for pixel in range(count)]
         times = [estimate + offset for estimate, offset in zip(estimates, offsets)]
@@ -117,10 +118,14 @@ def shared_offset(probe, estimates, centre, span, passes=4):
             if not isinstance(flag, bool):
                 raise EdgeSearchError(f"pixel {pixel}: read {flag!r} is not a flag")
         early = sum(flags)
-        if early == 0:
-            centre -= span - spacing
-        elif early == count:
-            centre += span - spacing
-        else:
+        if 0 < early < count:
             return centre - span / 2 + early * spacing, spacing, list(zip(times, flags))
+
+        # Pixels whose edges spread wider than the span can read all early in one span and all
+        # late in the next. The edges then straddle the boundary of the two spans.
+        step = -1 if early == 0 else 1
+        if moved == -step:
+            return centre + step * (span - spacing) / 2, span - spacing, list(zip(times, flags))
+        moved = step
+        centre += step * (span - spacing)
     raise EdgeSearchError(f"no edge within {passes} spans of {span:g} about the estimates")

@@ -115,3 +115,16 @@ def test_shared_pass_reads_come_back_with_their_times():
         assert flag == (time < edge)
     with pytest.raises(EdgeSearchError, match="not a flag"):
         search(threshold_probe([1.0]), [0.0], 1.0, 1.0, seen=[(0.0, "early")])
+
+
+def test_shared_offset_of_edges_wider_than_the_span():
+    # pixel k's edge sits k ps after its estimate, so the span about 0 reads all early and the
+    # next one all late; the edges straddle the boundary between them at 3.5 ps
+    estimates = [0.0] * 8
+    edges = [float(pixel) for pixel in range(8)]
+    calls = []
+    offset, spacing, reads = shared_offset(threshold_probe(edges, calls), estimates, 0.0, 8.0)
+    assert len(calls) == 2
+    assert offset == pytest.approx(3.5)
+    assert min(edges) <= offset <= max(edges)
+    assert [flag for _, flag in reads] == [False] * 8

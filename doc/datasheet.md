@@ -51,7 +51,7 @@ The lead_delay block is a MIM ramp discharged by a mirror of the reference, and 
 | Temperature | 0 | 27 | 85 | C |
 | Gate rate | | 1 | | MHz |
 | Trigger high time | 8 | 20 | 500 | ns |
-| Trigger low time | @@TLOW | | | ns |
+| Trigger low time | 2 | | | ns |
 | Trigger source, as benched | | 200 ohm, 100 ps edges | | |
 | Reference current iref, as benched | | 5 uA with 10 Mohm | | |
 | SPAD excess bias vex, as benched | 1.4 | 1.5 | | V |
@@ -65,14 +65,15 @@ All times run from the 50% point of the trigger at its pin. The figures below co
 
 | Event | Typical | Range over the corners | Bench |
 |---|---|---|---|
-| Anode within 10% of full excess bias (armed), slowest pixel | 0.80 ns | 0.69 to 1.02 ns | anode |
-| Detector output low, ahead of the opening clock | 0.94 ns | 0.59 to 1.07 ns | anode |
-| Collection window opens (window lead) | 2.19 ns | 1.87 to 2.59 ns | window |
-| Photon to flip-flop input | 243 ps | 204 to 336 ps | window |
-| Window width after trim | 602 ps | 602 to 656 ps | window |
-| Clock edge to output pin, 10% or 90% | 520 ps | 397 to 775 ps | gate_cycle |
+| Anode within 10% of full excess bias (armed), slowest pixel | 0.86 ns | 0.74 to 1.10 ns | anode |
+| Detector output at 10% of vdd, ahead of the opening clock | 0.87 ns | 0.46 to 1.01 ns | anode |
+| Collection window opens (window lead) | 2.15 ns | 1.84 to 2.51 ns | window |
+| Photon to detector output at the flip-flops | 308 ps | 254 to 431 ps | window |
+| Collection window width after trim | 594 ps | 593 to 651 ps | window |
+| Clock edge to output pin, 10% or 90% | @@CTP | @@CTPR | gate_cycle |
+| Trigger fall to every anode back within 10% of vex (re-quench) | 1.29 ns | 0.89 to 1.92 ns | anode |
 
-The collection window is the range of photon arrival times that read 01. Its edges sit one photon-to-flip-flop delay ahead of the clock edges at the pixel, and the window benches measure both in the same run. Read the outputs from 6 ns after the trigger's rising edge until the next trigger. The closing clock reaches the pixels at most about 3.5 ns after the trigger, and a photon that lands on the closing flip-flop's capture point reached the pin up to 1.16 ns after the clock at ss 0 C in the photon bench.
+The collection window is the range of photon arrival times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at the pixel, and each flip-flop adds its own capture offset, so the window benches find both edges of every pixel with photons. Read the outputs from 6 ns after the trigger's rising edge until the next trigger. The closing clock reaches the pixels at most about 3.6 ns after the trigger, and a photon that lands on the closing flip-flop's capture point reached the pin up to @@SLOW ns after the clock at ss 0 C in the photon bench. Hold the trigger low for at least 2 ns, so that every anode is back at vex and every SPAD below breakdown before the next gate.
 
 ![One gate at the typical corner](gate_waveforms.png)
 
