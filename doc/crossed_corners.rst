@@ -235,11 +235,13 @@ Detector low at 10% of the swing
 --------------------------------
 
 The anode bench now takes the detector-low margin where the detector output has fallen to
-10% of vdd, and the pixel's detector path was strengthened to hold 0.3 ns there
-(``doc/failures/pixel-detector-fall.rst``). The anode bench was run at all sixteen
-crossings on the current design with ``signoff sim bench/crossed/crossed.toml anode
---samples 0`` on 2026-12-20, with the core from its extracted layout. Rows anode_armed
-and detector_low held at every crossing. The other benches of the configuration were not
+10% of vdd. The anode bench was run at all sixteen crossings with ``signoff sim
+bench/crossed/crossed.toml anode --samples 0`` on 2026-12-20, on commit ef5bca2, with the
+core from its extracted layout and the detector buffer of the design review's F9. Row
+anode_armed held at every crossing. Row detector_low missed at two crossings, fs 85 C
+1.62 V and ss 85 C 1.62 V with low passives, because the buffer's extra stages and the
+smaller detector inverter let det reach 10% of vdd later. Before the buffer the same run
+gave 0.35 ns at worst (fs 85 C 1.62 V). The other benches of the configuration were not
 run again.
 
 .. list-table::
@@ -251,68 +253,70 @@ run again.
      - Re-quench, ns
    * - ff_085C_1v62
      - 0.90
-     - 0.59
+     - 0.51
      - 1.41
    * - ss_000C_1v98
      - 0.88
-     - 1.19
+     - 1.13
      - 1.07
    * - ss_000C_1v62_rclow
-     - 0.90
-     - 0.48
+     - 0.91
+     - 0.34
      - 1.92
    * - ss_085C_1v62_rclow
-     - 0.95
-     - 0.36
+     - 0.96
+     - 0.24
      - 1.74
    * - ff_000C_1v98_rchigh
      - 0.89
-     - 1.34
+     - 1.31
      - 0.89
    * - ff_085C_1v98_rchigh
      - 0.97
-     - 1.08
+     - 1.05
      - 0.89
    * - fs_000C_1v62
      - 0.90
-     - 0.56
+     - 0.47
      - 1.47
    * - fs_000C_1v98
      - 0.84
-     - 1.03
+     - 0.97
      - 0.88
    * - fs_085C_1v62
      - 0.96
-     - 0.35
-     - 1.40
+     - 0.25
+     - 1.41
    * - fs_085C_1v98
      - 0.92
-     - 0.78
+     - 0.72
      - 0.88
    * - sf_000C_1v62
      - 0.90
-     - 0.81
+     - 0.72
      - 1.91
    * - sf_000C_1v98
      - 0.84
-     - 1.38
+     - 1.33
      - 1.06
    * - sf_085C_1v62
      - 0.95
-     - 0.70
+     - 0.62
      - 1.70
    * - sf_085C_1v98
      - 0.91
-     - 1.17
+     - 1.12
      - 1.03
    * - sf_000C_1v98_rchigh
      - 0.93
-     - 1.57
+     - 1.53
      - 1.06
    * - fs_000C_1v98_rclow
-     - 0.77
-     - 0.91
+     - 0.78
+     - 0.85
      - 0.88
 
-The narrowest margin is 0.35 ns at fs 85 C 1.62 V, where the same crossing read 0.31 ns at
-50% and -0.03 ns at 10% before the change.
+The narrowest margins are 0.24 ns at ss 85 C 1.62 V with low passives and 0.25 ns at fs
+85 C 1.62 V, against the 0.3 ns of row detector_low, where fs 85 C 1.62 V read 0.31 ns at
+50% and -0.03 ns at 10% before the detector path was strengthened. They stay open in
+``signoff/pending``.

@@ -77,7 +77,7 @@ day, which predates F8.
        the model loads. The real count was 130 to 160 minutes.
      - serious
      - Long decks set an explicit maximum step between gates, gates in the gate cycle are
-       40 ns apart, and every run is counted.
+       20 ns apart, and every run is counted.
      - ``.ci/run`` prints the wall time of the sign-off, recorded in the README.
    * - R7
      - A trim range of 0.68 to 2.0 holds only without the unstarved delay. With 70% starved
@@ -85,9 +85,11 @@ day, which predates F8.
      - minor
      - Codes chosen over process and mismatch at 27 C and 1.8 V must stay at 10 or above,
        where the step is under 14 ps.
-     - ``window.code`` at every corner and sample. Codes 16 to 26 at the corners and 25 to 28
-       over the slow mismatch samples. The extracted trees had pushed the slow samples to
-       code 31, the end of the range, so the window line's sinks were widened by 5%.
+     - ``window.code`` at every corner and sample (rows trim_headroom and
+       trim_headroom_mismatch). The extracted trees had pushed the slow samples to code 31,
+       the end of the range, so the window line's sinks were widened by 5%, and by 10% more
+       once the trim moved to the collection window (F10). Codes 13 to 25 at the corners and
+       24 to 27 over the slow samples.
    * - R8
      - Noiseless ngspice scans make each pixel's read a step, so the summed scan is a
        staircase and each 50% point is known only to half a step.
@@ -95,9 +97,9 @@ day, which predates F8.
      - The scan bench offsets pixel k's photon by k/8 of the step, and the baseline rule
        counts points outside the window.
      - ``humgate/trim_procedure.py`` and ``tests/test_trim_procedure.py``: the known-answer
-       staircase, and 80 grid phases with every 50% point within 0.146 of a step. The
-       trim_scan bench scans in 40 ps steps with the k/8 offsets (row trim_procedure). Met:
-       578.7 to 642.1 ps with the returned codes.
+       staircase, and grid phases with every 50% point within 1/16 of a step since T2. The
+       trim_scan bench scans in 60 ps steps with the k/8 offsets (row trim_procedure). Met:
+       593.1 to 650.3 ps with the returned codes, found on the collection window.
    * - S1
      - The trim procedure's 50% level was not defined. Read as hits over shots, a scan with
        a 0.3 plateau has no edges and a good die is rejected. With a 0.6 plateau and 60 ps
@@ -132,7 +134,8 @@ day, which predates F8.
        lifts the timing ground by about 9 mV. A ground
        pin of the timing blocks' own is the remaining cure and changes the port list
        (``doc/failures/timing-supply-coupling.rst``).
-     - ``supply.opening_shift_ps`` at every corner, stretch row opening_shift. Open.
+     - ``supply.opening_shift_ps`` at every corner, stretch row opening_shift. Met since W1:
+       0.6 to 16.9 ps with 1 ohm, 1 nH and 1 pF at each of vdd, vss and vss_timing.
    * - F3
      - A photon during arming holds an avalanche of 1.2 to 1.4 mA until the bias turns
        off, 2.8 to 4.2 pC a detection and about 11 mA in vss with all eight firing. The
@@ -228,7 +231,9 @@ day, which predates F8.
        mismatch can reach code 31, the end of the range, under the procedure. Wider window
        sinks bought only one code there (``doc/failures/timing-trim-range.rst``).
      - ``trim_scan.scan_minus_clock_ps_code12`` and ``_code28`` and ``trim_scan.code`` at every
-       corner, row trim_procedure.
+       corner, row trim_procedure. Since F10 the window rows judge the collection window and
+       the window bench trims on it, and both benches return the same code at every corner
+       (13 to 25). The scanned window is 12 to 20 ps wider than the clock edges.
    * - F8
      - The edge-jitter estimate from .noise put the opening edge at 10.4 ps rms at tt, over
        the 10 ps stretch row and twice the plan's 5 ps budget. The lead_delay ramp ran on one mirror
@@ -247,7 +252,7 @@ A review of the landed column, of its waveforms at three corners and of the plan
 specification added the rows below. The B rows are the plan's own review of that part
 (B1 to B5), with the test or run that now covers each. Unless a row says otherwise, its
 figures come from ``signoff run signoff/humgate.toml`` and ``signoff run
-signoff/column_core.toml`` in ``.ci/run`` on a clean clone of commit @@COMMIT of @@DATE,
+signoff/column_core.toml`` in ``.ci/run`` on a clean clone of commit ef5bca2 of 2026-12-20,
 with column_core simulated from its extracted layout and the timing blocks from their
 schematics.
 
@@ -279,7 +284,10 @@ schematics.
        spread, from 6.8 and 7.3 ps to 3.0 and 4.1 ps sigma at ss 0 C, at about 100 ps of
        photon-to-flip-flop delay (``doc/failures/pixel-dff-capture-spread.rst``).
      - ``window.skew_ps`` (rows skew and skew_mismatch), ``core.skew_ps`` (row core_skew)
-       and ``trim_scan.width_ps``. @@F9
+       and ``trim_scan.width_ps``. Nominal skew 2.0 ps at worst, within the 1 ps resolution, and
+       the drawn core alone 1.7 ps (1 ps resolution). Over the slow samples the collection window's skew is
+       10.7 to 42.3 ps, over 30 ps in 5 of 60 samples, against 9.0 ps between the clock pins of the same runs, so row
+       skew_mismatch is missed and stays open.
    * - F10
      - Width was taken as the difference of the clock edges. The window that photons see is
        20 to 30 ps wider, so the worst mismatch sample read near 705 ps rather than 676 ps.
@@ -291,7 +299,9 @@ schematics.
        mismatch, so the window line's sinks were made 10% wider
        (``doc/failures/timing-trim-range.rst``).
      - ``window.width_ps`` (rows window_width and window_width_mismatch), ``window.code``
-       (rows trim_headroom and trim_headroom_mismatch, at most 29). @@F10
+       (rows trim_headroom and trim_headroom_mismatch, at most 29). Widths 593.2 to 650.8 ps at the corners and 590.2 to 680.1 ps over the
+       slow samples. Codes 13 to 25 at the corners and 24 to 27 over the slow samples. The
+       production procedure and the window bench choose the same code at every corner.
    * - W1
      - At arming all eight anodes discharge through their bias switches at once, about
        4.8 pC a gate, 12.9 to 22.4 mA at the vss pin in every gate. With 1 ohm and 1 nH in
@@ -307,7 +317,10 @@ schematics.
      - The supply bench with 1 ohm, 1 nH and 1 pF at each of vdd, vss and vss_timing at
        every corner: ``supply.opening_shift_ps`` and ``supply.closing_shift_ps`` (stretch
        rows, at most 30 ps), ``supply.reads_correct`` (row bounce_reads, 24 of 24), and
-       ``supply.dark_edge_shift_ps`` (stretch row dark_edge_shift, at most 10 ps). @@W1
+       ``supply.dark_edge_shift_ps`` (stretch row dark_edge_shift, at most 10 ps). Opening shift 0.6 to 16.9 ps, closing shift 1.3 to 7.1 ps, every
+       read correct, arming peak 11.0 to 18.9 mA at the vss pin, and vss_timing moves 58 to
+       142 mV where vss moves 119 to 243 mV. The dark gate's edges move 2.0 to 14.3 ps, over
+       the 10 ps aim at tt and ff 0 C (``doc/failures/timing-arming-ring.rst``). Open.
    * - W2
      - The detector-low margin was taken at 50% of the swing. At ss 85 C the detector output
        reached 10% only 0.21 ns before the opening clock, while the opening flip-flop's
@@ -318,7 +331,8 @@ schematics.
        (``doc/failures/pixel-detector-fall.rst``). For F9 the detector inverter now drives
        a buffer of two inverters, which drives det, its route and both flip-flops.
      - ``anode.det_low_margin_ns`` (row detector_low) and ``window.detector_low_ns`` in
-       every slow sample (row detector_low_mismatch), at least 0.3 ns. @@W2
+       every slow sample (row detector_low_mismatch), at least 0.3 ns. 0.46 ns at worst (ss 85 C) at the corners and 0.34 ns over the
+       slow samples.
    * - W3
      - After the trigger fell at ss 0 C the 1 um quench PMOS took a dark anode back to vex
        only 6.2 ns later, so the SPAD stayed above breakdown for 6 ns after the gate.
@@ -326,7 +340,7 @@ schematics.
      - The quench PMOS is 3 um (``doc/failures/pixel-requench.rst``). The anode bench holds
        the trigger high for the least allowed 8 ns and prints each pixel's re-quench time,
        and the datasheet states the least trigger-low time.
-     - ``anode.requench_ns`` and ``anode.trigger_low_min_ns`` at every corner. @@W3
+     - ``anode.requench_ns`` and ``anode.trigger_low_min_ns`` at every corner. 0.89 to 1.92 ns, so the trigger must stay low for at least 2 ns.
    * - W4
      - The waveform bench placed its mid-window photon from the clock edges of the trim run
        at 27 C and 1.8 V, so at ss 0 C it landed about 40 ps into the window.
@@ -344,7 +358,7 @@ schematics.
        breakdown spread adds. The anode approaches the lift with a time constant of about
        0.1 ns and the detector threshold sits at 64% of the lift, so the walk follows the
        lift margin. Aim of 15 ps per 100 mV (stretch) not met (``doc/failures/pixel-walk.rst``).
-     - ``photon.walk_ps_per_100mv`` at every corner (stretch row walk). @@W5
+     - ``photon.walk_ps_per_100mv`` at every corner (stretch row walk). 18.2 to 46.1 ps per 100 mV, worst at ss 0 C. Open.
    * - T1
      - The trim procedure refused a clean scan whose plateau stood 0.049 hits per shot above
        a 0.002 baseline at 2,000 shots a point, about ten counting sigmas, because its
@@ -371,7 +385,10 @@ schematics.
      - minor
      - The crossed detector_low row reads the anode bench, which now takes the margin at
        10%. The texts say sixteen.
-     - @@C6
+     - Row detector_low of ``bench/crossed/crossed.toml`` at the sixteen crossings
+       (``doc/crossed_corners.rst``). With the detector buffer of F9 it
+       misses at two crossings, 0.24 ns at ss 85 C 1.62 V with low passives and 0.25 ns at
+       fs 85 C 1.62 V, against 0.35 ns at worst before the buffer. Open.
    * - B1
      - A dark gate of a 32-pixel column takes 5.9 times as long as one of eight, and the
        short benches at 32 pixels with their samples would take CI past an hour.
@@ -391,7 +408,7 @@ schematics.
      - serious
      - The avalanche current and the arming discharge stay on vss, and the timing blocks
        move to vss_timing with their NMOS bodies.
-     - The supply bench at every corner, as W1. @@B3
+     - The supply bench at every corner, as W1. Met: no pin for the switches' sources is drawn.
    * - B4
      - With the late clock of a background window, a read at 6 ns leaves only three
        resolution time constants.

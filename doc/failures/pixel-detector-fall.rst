@@ -34,3 +34,9 @@ of arming time at ss_085C_1v62. The anode bench now takes the margin at 10% of v
    * - fs_085C_1v62
      - -0.03 ns
      - 0.39 ns
+
+The detector buffer added for the collection window's skew (``pixel-dff-capture-spread.rst``)
+put two more stages and a smaller detector inverter in this path. At the locked corners the
+margin is 0.46 ns at worst (ss_085C_1v62) and 0.34 ns over the slow mismatch samples, but at
+the crossings ss 85 C 1.62 V with low passives and fs 85 C 1.62 V it fell to 0.24 and
+0.25 ns (``doc/crossed_corners.rst``). A wider detector NMOS is the first thing to try there.

@@ -102,12 +102,15 @@ Whole column in the slow samples
 --------------------------------
 
 With the buffer, the window bench of ``signoff run signoff/humgate.toml`` in ``.ci/run``
-gave a collection-window skew of 11.6 to 42.3 ps over the first 21 mismatch samples at
-ss_000C_1v62, against 3.4 to 9.0 ps between the clock pins of the same runs. Three samples
-exceed the 30 ps of row skew_mismatch: 42.3 ps (sample 7), 39.0 ps (sample 13) and
-30.9 ps (sample 20). In sample 7 the opening edges of the eight pixels span 42.3 ps while
-their photon-to-flip-flop delays span 19 ps, so the flip-flops' own capture points still
-carry about half of the spread. The row stays open with these two attempts recorded.
+on commit ef5bca2 gave a collection-window skew of 10.7 to 42.3 ps over the 60 mismatch
+samples at the slow corners, against 9.0 ps at worst between the clock pins of the same
+runs. Five samples exceed the 30 ps of row skew_mismatch, all at ss_000C_1v62: 42.3 ps
+(sample 7), 39.0 ps (sample 13), 36.1 ps (sample 22), 32.9 ps (sample 30) and 30.9 ps
+(sample 20). In sample 7
+the opening edges of the eight pixels span 42.3 ps while their photon-to-flip-flop delays
+span 19 ps, so the flip-flops' own capture points still carry about half of the spread.
+At ss_085C_1v62 the worst sample is 28.4 ps. The row stays open with these two attempts
+recorded.
 
 The next attempts are a sensitivity run of the flip-flop that holds every device but one
 at its nominal parameters, to find the device that dominates its capture offset, larger

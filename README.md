@@ -20,7 +20,7 @@ The bias switch is small and resistive by design, following bias plan 3 of *Effe
 
 `doc/datasheet.md` is the user guide: ports, operating conditions, gate timing, the trim procedure and how to run it, every row with its worst figure, and the main curves.
 
-The column core (the eight pixels, their bias and quench lines and the two clock trees) is drawn in Magic from the kit's device generators and is simulated from its extracted layout. The timing blocks are still schematics with estimated wire loads.
+The column core (the eight pixels, their bias and quench lines and the two clock trees) is drawn in Magic from the kit's device generators and is simulated from its extracted layout. The timing blocks are still schematics with estimated wire loads. They return on a ground pin of their own, vss_timing, so that the arming discharge and the avalanche current, which return on vss, move the window little.
 
 ## Getting started
 
@@ -37,51 +37,70 @@ Both draw the column core first (`make layout`, which writes `build/layout/colum
 
 ## Results
 
-The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 19a9973 on 2026-12-20, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. Both end in SIGNOFF PASS. The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. `doc/datasheet.md` gives the same table with the typical figures and the curves.
+The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit ef5bca2 on 2026-12-20, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. column_core ends in SIGNOFF PASS. humgate ends in SIGNOFF OPEN, with row skew_mismatch open (below). The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. Width, lead and skew are those of the collection window, found with photons at both edges of every pixel. `doc/datasheet.md` gives the same table with the typical figures and the curves.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| anode_armed | at most 1.2 ns | 1.024 ns | ss_085C_1v62 | met, extracted core |
+| anode_armed | at most 1.2 ns | 1.105 ns | ss_085C_1v62 | met, extracted core |
 | photon_read | at least 16 reads | 16 | every corner | met, extracted core |
-| window_width | 480 to 720 ps | 602.4 to 656.2 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
-| window_width_mismatch | 480 to 720 ps | 610.5 to 676.4 ps | ss_085C_1v62 sample 14 | met, extracted core |
-| lead | 1.5 to 3.3 ns | 1.869 to 2.585 ns | ff_085C_1v98, ss_000C_1v62 | met, extracted core |
-| skew | at most 30 ps | 0.019 ps | ss_085C_1v62 | met, extracted core |
-| skew_mismatch | at most 30 ps | 9.43 ps | ss_000C_1v62 sample 25 | met, extracted core |
-| core_skew | at most 30 ps | 0.020 ps | ss_000C_1v62 | met, drawn core alone |
-| power | at most 100 uW | 64.9 uW | tt_027C_1v80 | met, extracted core |
+| window_width | 480 to 720 ps | 593.2 to 650.8 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
+| window_width_mismatch | 480 to 720 ps | 590.2 to 680.1 ps | ss_000C_1v62 sample 13, ss_085C_1v62 sample 25 | met, extracted core |
+| lead | 1.5 to 3.3 ns | 1.838 to 2.512 ns | ff_085C_1v98, ss_000C_1v62 | met, extracted core |
+| skew | at most 30 ps | 2.0 ps | ss_085C_1v62 | met, extracted core (1 ps resolution) |
+| skew_mismatch | at most 30 ps | 42.3 ps | ss_000C_1v62 sample 7 | missed, open in `signoff/pending` |
+| core_skew | at most 30 ps | 1.7 ps (1 ps resolution) | ff_085C_1v98 | met, drawn core alone |
+| power | at most 100 uW | 65.8 uW | tt_027C_1v80 | met, extracted core |
 | main_typical | 32 reads | 32 | tt_027C_1v80 | met, extracted core |
 | main_corners | 32 reads | 32 | every corner | met, extracted core |
-| model_agreement | at most 25 ps | 6.2 ps | ss_085C_1v62 | met, model against the extracted core |
-| trim_procedure | 480 to 720 ps | 578.7 to 642.1 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
+| model_agreement | at most 25 ps | 3.3 ps | ff_085C_1v98 | met, model against the extracted core |
+| trim_procedure | 480 to 720 ps | 593.1 to 650.3 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
 | model_yield (stretch) | at least 99.7% | 100% | both slow corners | met, model |
 | edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff_000C_1v98 | met, estimate from .noise |
-| opening_shift (stretch, own) | at most 30 ps | 33.5 to 57.6 ps | ff_085C_1v98, ss_000C_1v62 | missed, see below |
+| detector_low (own) | at least 0.3 ns | 0.46 ns | ss_085C_1v62 | met, extracted core |
+| detector_low_mismatch (own) | at least 0.3 ns | 0.34 ns | ss_085C_1v62 sample 17 | met, extracted core |
+| trim_headroom (own) | at most code 29 | 25 | both slow corners | met, extracted core |
+| trim_headroom_mismatch (own) | at most code 29 | 27 | ss_085C_1v62 sample 6 | met, extracted core |
+| bounce_reads (own) | 24 reads | 24 | every corner | met, extracted core |
+| opening_shift (own, stretch) | at most 30 ps | 16.9 ps | ff_000C_1v98 | met, extracted core |
+| closing_shift (own, stretch) | at most 30 ps | 7.1 ps | ff_000C_1v98 | met, extracted core |
+| dark_edge_shift (own, stretch) | at most 10 ps | 14.3 ps | tt_027C_1v80 | missed, open |
+| walk (own, stretch) | at most 15 ps | 46.1 ps | ss_000C_1v62 | missed, open |
 
-The drawn core passes Magic's and KLayout's DRC with no error and matches its schematic in LVS (540 devices, 30 ports). It measures 77.0 x 225.0 um, 17,325 um2, and carries 1565 fF of extracted wiring capacitance. `doc/column_core_layout.png` shows it, rendered by `make doc/column_core_layout.png` from the GDS of the same run.
+The drawn core passes Magic's and KLayout's DRC with no error and matches its schematic in LVS. It measures 78.0 x 225.0 um, 17,550 um2, and carries 1621 fF of extracted wiring capacitance. `doc/column_core_layout.png` shows it, rendered by `make doc/column_core_layout.png` from the GDS that `make layout` writes.
 
 The same run prints the figures that cover the design review (`doc/design_review.rst`):
 
 | Figure | Bench | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
 |---|---|---|---|---|---|---|
-| Lift margin over the detector threshold, eight avalanches on one vex source (R1, F3), mV | photon | 298 | 264 | 339 | 224 | 321 |
-| Detector low before the clock opening, worst pixel (R2), ns | anode | 0.94 | 0.79 | 0.59 | 1.07 | 0.88 |
-| Photon to flip-flop input, worst pixel (R3), ps | photon | 245 | 336 | 288 | 232 | 207 |
-| Trim code chosen at 27 C and 1.8 V (R7, F6) | window | 19 | 26 | 26 | 16 | 16 |
-| Trim code returned by the production procedure from scans (R8, S1, F7) | trim_scan | 21 | 30 | 30 | 18 | 18 |
-| Scanned window less the clock-edge difference, codes 12 and 28 (F7), ps | trim_scan | 17, 21 | 26, 29 | 26, 29 | 13, 13 | 13, 13 |
-| Clock edge to output pin at 50%, worst (F1), ps | gate_cycle | 435 | 694 | 665 | 312 | 322 |
-| Clock edge to output pin at 10% or 90%, worst (F1), ps | gate_cycle | 520 | 775 | 753 | 397 | 404 |
-| Opening shift with all eight pixels firing during arming (F2), ps | supply | 44.4 | 57.6 | 46.8 | 46.7 | 33.5 |
-| Charge per detection (F3), pC | supply | 2.48 | 2.78 | 2.42 | 2.16 | 1.95 |
-| Peak avalanche current, all eight pixels (F3), mA | supply | 8.49 | 7.74 | 7.20 | 8.37 | 7.87 |
-| Slowest clock edge to pin of the photons stepped onto the closing capture point (F4), ps | photon | 690 | 1163 | 1131 | 349 | 396 |
-| Resolution time constant fitted over photons 0.3 to 10 ps before capture (F4), ps | photon | 47 | 212 | 65 | 9 | 28 |
+| Lift margin over the detector threshold, eight avalanches on one vex source (R1, F3), mV | photon | 303 | 274 | 346 | 218 | 307 |
+| Detector output at 10% of vdd before the clock opening, worst pixel (R2, W2), ns | anode | 0.87 | 0.64 | 0.46 | 1.01 | 0.82 |
+| Photon to flip-flop input, worst pixel (R3), ps | window | 308 | 431 | 381 | 277 | 255 |
+| Trim code chosen on the collection window at 27 C and 1.8 V (R7, F10) | window | 17 | 25 | 25 | 13 | 13 |
+| Trim code returned by the production procedure from scans (R8, S1, F7) | trim_scan | 17 | 25 | 25 | 13 | 13 |
+| Collection window less the clock-edge difference at the corner (F7, F10), ps | window | 12 | 16 | 13 | 3 | 10 |
+| Clock edge to output pin at 50%, worst (F1), ps | gate_cycle | 438 | 697 | 668 | 313 | 323 |
+| Clock edge to output pin at 10% or 90%, worst (F1), ps | gate_cycle | 521 | 776 | 756 | 398 | 405 |
+| Opening shift, every pixel firing as it arms, package leads (F2), ps | supply | 6.6 | 0.6 | 2.5 | 16.9 | 1.3 |
+| Closing shift, every pixel firing at the opening, package leads (W1), ps | supply | 4.2 | 1.3 | 3.2 | 7.1 | 4.8 |
+| Dark gate's edges, package leads against near-ideal (W1), ps | supply | 14.3 | 9.3 | 8.7 | 12.6 | 2.0 |
+| Reads correct through the package bounce, of 24 (W1) | supply | 24 | 24 | 24 | 24 | 24 |
+| Arming charge of the eight anodes per gate (W1), pC | supply | 5.82 | 5.21 | 5.23 | 6.42 | 6.58 |
+| Peak vss pin current of a dark gate, package leads (W1), mA | supply | 14.8 | 11.6 | 11.0 | 18.9 | 17.8 |
+| Largest excursion of vss, package leads (W1, B3), mV | supply | 162 | 125 | 119 | 243 | 226 |
+| Largest excursion of vss_timing, package leads (W1, B3), mV | supply | 92 | 63 | 58 | 142 | 127 |
+| Charge per detection (F3), pC | supply | 2.61 | 2.70 | 2.30 | 2.43 | 2.16 |
+| Peak avalanche current, all eight pixels (F3), mA | supply | 8.50 | 7.59 | 7.04 | 8.59 | 8.07 |
+| Slowest clock edge to pin of the photons stepped onto the closing capture point (F4), ps | photon | 745 | 1301 | 834 | 385 | 469 |
+| Resolution time constant fitted over photons 0.3 to 10 ps before capture (F4), ps | photon | 43 | 204 | 47 | 28 | 58 |
 | Edge jitter estimate, opening edge (F8), ps rms | model | 5.3 | 5.4 | 4.8 | 5.5 | 4.8 |
+| Walk of the collection window per 100 mV of vex (W5), ps | photon | 25.1 | 46.1 | 30.3 | 25.8 | 18.2 |
+| Re-quench, trigger fall to every anode within 10% of vex (W3), ns | anode | 1.29 | 1.92 | 1.74 | 0.89 | 0.89 |
 
-Over the 60 mismatch samples at the slow corners the chosen codes are 25 to 28. `signoff/pending` lists what is still open.
+Before the window rows moved to the collection window, the same samples were judged on the clock pins. In this run the clock-pin skew of the slow samples is 9.0 ps at worst, and the collection window's skew 10.7 to 42.3 ps, over 30 ps in 5 of 60 samples. The collection window is 3 to 16 ps wider than the clock-edge difference at the corners, and the window bench trims on it, as the production procedure does. Over the 60 slow samples the chosen codes are 24 to 27, so at least two codes of headroom remain at the top of the range.
 
-The opening shift misses its aim of 30 ps. With 1 ohm and 1 nH in each supply lead, the avalanche current of eight pixels lifts the chip's ground by about 9 mV for as long as the avalanches last, and the window lead moves by about 5 ps per mV of that step. The core and the timing blocks already return on separate straps, but they share the ground pin. `doc/failures/timing-supply-coupling.rst` lists what was tried. The larger lead ramp MIM of F8, which returns to vdd, brought the worst case down from 69.9 to 57.6 ps.
+Row skew_mismatch misses its limit in the slow samples. Each flip-flop's own capture point spreads with mismatch on top of the spread of the detector path's delay, and the opening edges of sample 7 at ss 0 C span 42.3 ps where its photon-to-flip-flop delays span 19 ps. A two-inverter buffer that gives both flip-flops a fast detector edge halved the flip-flops' share in the pixel capture bench, but not enough. `doc/failures/pixel-dff-capture-spread.rst` records the attempts, and the row stays in `signoff/pending`.
+
+The timing blocks now return on vss_timing, a ground pin of their own, so that the arming discharge and the avalanche current on vss move the window edges by 17 ps at most where they moved the opening by up to 58 ps. The package leads still move a dark gate's edges by up to 14.3 ps against near-ideal leads, over the 10 ps aim, because the arming discharge rings the leads while the lead_delay ramp runs (`doc/failures/timing-arming-ring.rst`).
 
 ## Ports
 
@@ -98,7 +117,7 @@ The opening shift misses its aim of 30 ps. With 1 ohm and 1 nH in each supply le
 
 A pixel reads 00 with no photon or with a photon after the window, 01 with a photon inside the window, and 11 with a photon between arming and the opening. Read the outputs from 6 ns after the trigger's rising edge until the next trigger.
 
-The read time rests on these figures. The closing clock reaches the pixels at most 3.54 ns after the trigger (ss 0 C: lead 2.59 ns, photon-to-flip-flop delay 0.34 ns, width 0.62 ns). A photon that lands close to the closing flip-flop's capture point leaves it metastable for a while, and the slowest of the photons that the photon bench steps to within about 0.02 ps of that point reached the pin 1.16 ns after the clock at ss 0 C. A read at 6 ns leaves 1.3 ns beyond that, about six of the time constants fitted there. The fit comes from a transient of the whole column, which resolves such delays only coarsely, so treat it as an estimate.
+The read time rests on these figures. The closing clock reaches the pixels at most about 3.56 ns after the trigger (ss 0 C: collection window opening 2.51 ns, photon-to-flip-flop delay 0.43 ns, width 0.62 ns). A photon that lands close to the closing flip-flop's capture point leaves it metastable for a while, and the slowest of the photons that the photon bench steps to within about 0.02 ps of that point reached the pin 1.30 ns after the clock at ss 0 C. A read at 6 ns leaves about 1.1 ns beyond that, about five of the time constants fitted there. The fit comes from a transient of the whole column, which resolves such delays only coarsely, so treat it as an estimate. Hold the trigger low for at least 2 ns, since the slowest anode takes 1.92 ns from the trigger's fall to return within 10% of vex (ss 0 C).
 
 ## Layout
 
@@ -151,8 +170,8 @@ Every row of the specification is judged by `signoff run signoff/humgate.toml` a
 
 The collection window is the range of photon times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at each pixel, and each flip-flop adds its own capture offset. The window, trim_scan and core benches find both edges of every pixel with photons (`humgate/edges.py`): the eight pixels' photons are first spread across an edge, where the count of early reads places the pixels' common offset, and each pixel then bisects its own edge to 1 ps, all eight in parallel in one ngspice session. The photon and gate-cycle benches place their photons from the clock edges and each pixel's detector delay in the same run.
 
-Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.54 ns at worst, at ss_000C_1v62). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it (85.7 ps at worst, at ff_000C_1v98, and over 25 ps at three corners). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
+Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.25 to 2.39 ns, over 1.2 ns at every corner). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it (69.8 ps at tt_027C_1v80 against 25 ps, while the other corners stay under 25 ps). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
 
 `make crossed` runs the column and block benches at sixteen crossings of process, supply, temperature and passives that the specification's ranges allow, and `doc/crossed_corners.rst` records the result.
 
-In the CI run behind the results table, `.ci/run` took 1442 s of wall time on 8 cores, of which the spec check of `signoff/humgate.toml` took 1037 s and its two faults 366 s. A second clean-clone run on commit ce8e3db, after changes to documents and bench code that moves no figure, gave every figure the same and took 1734 s. The longest single runs are the trim scans, 370 to 410 s each (51 to 57 whole-column transients), then the model benches at about 3.5 minutes and the photon benches at about 2.5 minutes.
+In the CI run behind the results table, `.ci/run` took 3159 s of wall time on 8 cores, of which the spec check of `signoff/humgate.toml` took 2571 s and its two faults 417 s, and `signoff/column_core.toml` 148 s. This is over the 30 minute aim. The window bench's 60 slow mismatch samples take most of it: each finds 16 collection-window edges to 1 ps with 18 to 25 whole-column transients, where the clock-pin measure took 5. The longest single runs are the trim scans (46 to 50 transients each) and the window samples, about 4 to 5 minutes each on a loaded machine.
