@@ -135,7 +135,7 @@ A photon reads 01 only if the detector output was low before the opening clock, 
 
 ![Photon collection against bias-edge position](collection.png)
 
-The curve is a cliff rather than the gradual fall-off of Fig. 3 of *Effect of the timing of SPAD biasing on a time-gated SPAD array for Raman spectroscopy* (section III.A). The detector output falls only once the anode is within about 1% of full excess bias, so a photon that is read at all sees nearly the full excess bias, and the physical detection law (detection efficiency proportional to excess bias) drops the share by under 1% before the cliff. The bias edge must come 0.8 to 1.8 ns before the window opens. The column's own bias driver brings the edge about 0.3 ns after the trigger, which leaves at least 0.59 ns. Run `make collection` to repeat the sweep.
+The curve is a cliff rather than the gradual fall-off of Fig. 3 of *Effect of the timing of SPAD biasing on a time-gated SPAD array for Raman spectroscopy* (section III.A). The detector output falls only once the anode is within about 1% of full excess bias, so a photon that is read at all sees nearly the full excess bias, and the physical detection law (detection efficiency proportional to excess bias) drops the share by under 1% before the cliff. The bias edge must come 0.8 to 1.8 ns before the window opens. The column's own bias driver brings the edge about 0.3 ns after the trigger, which leaves at least 0.59 ns. The curve and its points were made before the detector buffer, the slower bias edge and the timing ground of this version, and have not been run again. Run `make collection` to repeat the sweep.
 
 ## Performance
 
