@@ -4,7 +4,7 @@ Window edges after the arming discharge
 At every gate the eight anodes discharge through their bias switches at once. The vss pin
 carries 10 to 19 mA at the peak of that discharge with near-ideal leads, and with 1 ohm,
 1 nH and 1 pF at each pin the chip's vss jumps by 120 to 250 mV and rings at a few GHz for
-several nanoseconds. The lead is read while that ring is still decaying, so even a dark gate's window
+several nanoseconds. The window lead is read while that ring is still decaying, so even a dark gate's window
 edges move against a gate with near-ideal leads. The supply testbench prints this as
 ``dark_edge_shift_ps``, which should stay under 10 ps. Most of it comes from lead_delay.
 With the 24 um bias driver and no decoupling at ff_000C_1v98, win_open moved by 19 ps and
