@@ -6,8 +6,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from humgate.column import (PIXELS, Column, corner_from_environment, probes, report,  # noqa: E402
-                            run_bench)
+from humgate.column import (DELAY_PROBE_LEAD, PIXELS, Column, corner_from_environment, probes,  # noqa: E402
+                            report, run_bench)
 from humgate.measure import MeasurementError  # noqa: E402
 from humgate.supply import charge, edge_against_rails, largest_magnitude, worst_shift  # noqa: E402
 
@@ -15,7 +15,6 @@ PACKAGE = {"lead_r": 1.0, "lead_l": 1e-9, "pad_c": 1e-12}
 NEAR_IDEAL = {"lead_r": 1e-3, "lead_l": 1e-12, "pad_c": 1e-15}
 READ_AFTER_TRIGGER = 6e-9
 RUN_AFTER_TRIGGER = 6.5e-9
-DELAY_PROBE_LEAD = 100e-12
 INSIDE_OPENING = 50e-12
 BEFORE_TRIGGER = 0.2e-9
 EXPECTED = {"dark": (0, 0), "arming": (1, 1), "opening": (0, 1)}

@@ -123,7 +123,6 @@ def main():
     column.set_conditions(TRIM_SUPPLY, TRIM_TEMPERATURE)
     column.set_code(SCAN_CODES[0])
     window = column.locate_window("trim_scan")
-    runs = 2
 
     paths, clock_widths = {}, {}
     for code in SCAN_CODES:
@@ -133,7 +132,6 @@ def main():
             print(f"trim_scan: dark gate at code {code}", flush=True)
             column.schedule({})
             _, opening, closing = column.window_width(code)
-            runs += 1
         clock_widths[code] = sum(close - open_ for open_, close in zip(opening, closing)) / len(PIXELS) * 1e12
 
         # collection-window edges of each pixel in ps after the trigger
@@ -146,7 +144,6 @@ def main():
 
         # scan the photon delay across the window
         rows = scan(column, window.trigger, closing, code, delays)
-        runs += len(rows)
         paths[code] = os.path.join(corner["workdir"], f"scan_code{code}.csv")
         write_scan(paths[code], rows)
 
@@ -158,8 +155,7 @@ def main():
     column.set_code(code)
     at_corner = column.locate_window("trim_scan")
     found = column.collection_window("trim_scan", at_corner)
-    runs += 2 + found.probes
-    print(f"trim_scan: {runs} transients in {time.monotonic() - started:.0f} s; figures from the column "
+    print(f"trim_scan: {column.transients} transients in {time.monotonic() - started:.0f} s; figures from the column "
           f"with its core from the {source}", flush=True)
 
     report("code", code)

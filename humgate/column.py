@@ -217,7 +217,7 @@ class Column:
     def window_width(self, code):
         """Mean clock-edge difference over the pixels in one dark gate at a code."""
         self.set_code(code)
-        self.run(gates=1, stop=DARK_STOP)
+        self.run(gates=1, stop=self.dark_stop)
         opening, closing = self.clock_edges()
         width = sum(close - open_ for open_, close in zip(opening, closing)) / len(opening)
         return width, opening, closing
@@ -310,10 +310,7 @@ class Column:
 
     def reads(self, gate):
         """Flip-flop pair of every pixel, read before the next gate opens."""
-        return self.reads_at(self.trigger_time(gate) + READ_AFTER_TRIGGER)
-
-    def reads_at(self, instant):
-        """Flip-flop pair of every pixel at one instant."""
+        instant = self.trigger_time(gate) + READ_AFTER_TRIGGER
         return [(self.level(probes(pixel)["q_open"], instant), self.level(probes(pixel)["q_close"], instant))
                 for pixel in PIXELS]
 
