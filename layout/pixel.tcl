@@ -9,6 +9,7 @@ array set size {
     clk2n {nfet_01v8_lvt 0.64 0.15 1}   clk2p {pfet_01v8 1.26 0.15 1}
     min_n {nfet_01v8_lvt 0.84 0.15 1}   min_p {pfet_01v8 0.84 0.15 1}
     m1n   {nfet_01v8_lvt 0.84 0.15 1}   m1p   {pfet_01v8 1.68 0.15 1}
+    isolaten {nfet_01v8_lvt 0.42 0.15 1} isolatep {pfet_01v8 0.84 0.15 1}
     m2n   {nfet_01v8_lvt 0.84 0.15 1}   m2p   {pfet_01v8 0.84 0.15 1}
     mfb_n {nfet_01v8_lvt 0.84 0.15 1}   mfb_p {pfet_01v8 0.84 0.15 1}
     sin_n {nfet_01v8_lvt 0.42 0.15 1}   sin_p {pfet_01v8 0.42 0.15 1}
@@ -36,7 +37,6 @@ variable senseres {l 16}
 # and the cell width with it.
 variable ox 0
 variable shift [expr {[dict get $biasres l] - 22}]
-variable W [expr {46.8 + $shift}]
 variable H 25.0
 
 # painting helpers, all in um
@@ -123,7 +123,8 @@ variable ffcols {
     {mfb_n mfb_p master_fb master master_fb master {t2 t5}}
     {min_n min_p master d master d {t1 t2}}
     {m1n m1p vss master_b vdd master_b inv}
-    {sin_n sin_p master_b slave master_b slave {t2 t5}}
+    {isolaten isolatep vss isolated vdd isolated inv}
+    {sin_n sin_p isolated slave isolated slave {t2 t5}}
     {s1n s1p vss slave_b vdd slave_b inv}
     {s2n s2p vss slave_fb vdd slave_fb inv}
     {sfb_n sfb_p slave_fb slave slave_fb slave {t1 t2}}
@@ -135,12 +136,18 @@ variable ffcols {
 # flip-flop rows and tracks, in the lower half of the pixel
 variable ff
 array set ff {
-    x0 1.665 pitch 1.3 yn 2.6 yp 7.2 end 18.95
+    x0 1.665 pitch 1.3 yn 2.6 yp 7.2
     ta 2.2 t1 4.4 t2 4.9 t3 5.4 t4 5.9 t5 6.4 tc 9.9 clk 10.0 out 5.0 jog 4.65
 }
 
 proc col_x {i} {variable ff; expr {$ff(x0) + ($i-1)*$ff(pitch)}}
 proc gap_x {i} {expr {[col_x $i] + 0.65}}
+set ff(end) [expr {[gap_x [llength $ffcols]] + 1.035}]
+
+# The front end is drawn against a flip-flop 18.95 um long and moves with its
+# extra length.
+variable grow [expr {$ff(end) - 18.95}]
+variable W [expr {46.8 + $shift + $grow}]
 
 # draw the flip-flop and its output buffers as cell pixel_ff
 proc draw_ff {} {
@@ -189,7 +196,8 @@ proc draw_ff {} {
     # draw the gap lines: the tracks each reaches, and whether it feeds the next gate
     set gaps {
         0 {clk} 1   1 {t1 t5} 1   2 {t2} 0   3 {} 0   4 {t3} 0   5 {tc} 0   6 {t4} 0
-        7 {ta} 1    8 {} 1        9 {} 0     10 {ta} 1  11 {} 1   12 {} 1    13 {out} 0
+        7 {} 0      8 {ta} 1      9 {} 1     10 {} 0    11 {ta} 1  12 {} 1    13 {} 1
+        14 {out} 0
     }
     foreach {i tracks jog} $gaps {
         set gx [gap_x $i]
@@ -204,32 +212,33 @@ proc draw_ff {} {
         vwire metal1 $gx [tcl::mathfunc::min {*}$span($i)] [tcl::mathfunc::max {*}$span($i)]
     }
 
-    # route the clocks, the master pair and the slave link on metal2
-    hwire metal2 [gap_x 1] [col_x 10] $ff(t1)
-    hwire metal2 [gap_x 1] [col_x 7] $ff(t5)
-    hwire metal2 [gap_x 2] [col_x 10] $ff(t2)
-    hwire metal2 [gap_x 4] [col_x 6] $ff(t3)
+    # route the clocks, master to both of its readers, master_b and the slave link on metal2
+    hwire metal2 [gap_x 1] [col_x 11] $ff(t1)
+    hwire metal2 [gap_x 1] [col_x 8] $ff(t5)
+    hwire metal2 [gap_x 2] [col_x 11] $ff(t2)
+    hwire metal2 [gap_x 4] [col_x 7] $ff(t3)
     via1 [col_x 6] $ff(t3)
+    via1 [col_x 7] $ff(t3)
     hwire metal2 [col_x 3] [gap_x 6] $ff(t4)
     via1 [col_x 3] $ff(t4)
-    hwire metal2 [gap_x 7] [gap_x 10] $ff(ta)
+    hwire metal2 [gap_x 8] [gap_x 11] $ff(ta)
 
     # bring in the clock pin, and take out d and the buffered q
     rect metal2 0 9.7 [expr {[gap_x 0]+0.16}] 10.3
     via1 [gap_x 0] $ff(clk)
     hwire metal2 [gap_x 5] $ff(end) $ff(tc)
-    hwire metal2 [gap_x 13] $ff(end) $ff(out) 0.3
-    via1 [gap_x 13] $ff(out)
+    hwire metal2 [gap_x 14] $ff(end) $ff(out) 0.3
+    via1 [gap_x 14] $ff(out)
 
     # draw the rails, taps and the well
     rect metal1 0.2 0.2 $ff(end) 1.7
     tap p 0.5 [expr {$ff(end)-0.5}] 0.95
     rect metal1 0.2 11.3 $ff(end) 12.5
-    rect nwell 0.6 6.7 18.4 12.5
-    rect nsubdiff 0.8 11.9 18.1 12.5
-    rect locali 0.8 11.45 18.1 12.5
-    rect nsc 0.9 12.15 18.0 12.32
-    rect mcon 0.9 11.55 18.0 11.72
+    rect nwell 0.6 6.7 [expr {$ff(end)-0.55}] 12.5
+    rect nsubdiff 0.8 11.9 [expr {$ff(end)-0.85}] 12.5
+    rect locali 0.8 11.45 [expr {$ff(end)-0.85}] 12.5
+    rect nsc 0.9 12.15 [expr {$ff(end)-0.95}] 12.32
+    rect mcon 0.9 11.55 [expr {$ff(end)-0.95}] 11.72
 }
 
 # front-end device origins; all but the bias switch move with the shift
@@ -266,7 +275,7 @@ proc inverter {n p x out top} {
 
 # draw the pixel: two flip-flops, the front end, rails, through-lines and pins
 proc draw_pixel {} {
-    foreach name {W H at biasres senseres shift size ox inverters} {variable $name}
+    foreach name {W H at biasres senseres shift grow size ox inverters} {variable $name}
     draw_ff
     puts "pixel: drawing the front end"
     load pixel
@@ -277,6 +286,7 @@ proc draw_pixel {} {
     identify ff_open
     getcell pixel_ff v child 0 12.5um parent 0 12.5um
     identify ff_close
+    set ox $grow
 
     # place the bias switch and the bias resistor, its tail end fixed
     dev bias {*}$at(bias)
@@ -297,9 +307,11 @@ proc draw_pixel {} {
     rect metal2 20.1 8.5 21.6 15.9
     vias {via1 metal1 metal2} 20.2 14.3 21.5 15.7
 
-    # route the bias gate and widen the unused contact
+    # route the bias gate from its through-line and widen the unused contact
+    set ox 0
     via2 11.5 3.3
-    hwire metal2 11.3 20.86 3.3
+    hwire metal2 11.3 [expr {20.86 + $grow}] 3.3
+    set ox $grow
     via1 20.7 3.3 h
     rect metal1 20.965 8.235 21.255 8.6
 
@@ -308,19 +320,22 @@ proc draw_pixel {} {
     via2 18.8 10.5
     hwire metal3 18.6 [expr {36.95 + $shift}] 10.5 0.3
 
-    # route quench_b, supply the front-end PMOS, extend rails and taps
-    hwire metal3 13.5 [expr {45.25 + $shift}] 17.18 0.3
+    # route quench_b from its through-line, supply the front-end PMOS, extend rails and taps
+    set ox 0
+    hwire metal3 13.5 [expr {45.25 + $shift + $grow}] 17.18 0.3
+    set ox $grow
+    set edge [expr {$W - $grow}]
     rect metal1 18.5 11.3 19.0 22.4
-    rect metal1 18.5 21.6 [expr {$W-0.5}] 22.4
-    tap n 19.2 [expr {$W-0.8}] 21.85
-    rect nwell 18.2 16.9 [expr {$W-0.5}] 22.6
-    rect metal1 18.9 0.2 [expr {$W-0.2}] 1.7
-    tap p 18.45 [expr {$W-0.5}] 0.95
-    rect metal1 18.9 23.3 [expr {$W-0.2}] 24.8
-    tap p 18.45 [expr {$W-0.5}] 24.05
+    rect metal1 18.5 21.6 [expr {$edge-0.5}] 22.4
+    tap n 19.2 [expr {$edge-0.8}] 21.85
+    rect nwell 18.2 16.9 [expr {$edge-0.5}] 22.6
+    rect metal1 18.9 0.2 [expr {$edge-0.2}] 1.7
+    tap p 18.45 [expr {$edge-0.5}] 0.95
+    rect metal1 18.9 23.3 [expr {$edge-0.2}] 24.8
+    tap p 18.45 [expr {$edge-0.5}] 24.05
 
     # move to the right-hand group
-    set ox $shift
+    set ox [expr {$shift + $grow}]
     foreach name {sensen quench sensep} {dev $name {*}$at($name)}
     place senseres res_high_po_0p35 {*}$at(senseres) 90 $senseres
 
@@ -396,8 +411,8 @@ proc draw_pixel {} {
     vias $stack 7.2 11.5 8.8 13.5
 
     # take the outputs to the right edge
-    rect metal2 18.9 4.85 $W 5.15
-    rect metal2 18.9 19.85 $W 20.15
+    rect metal2 [expr {18.9 + $grow}] 4.85 $W 5.15
+    rect metal2 [expr {18.9 + $grow}] 19.85 $W 20.15
 
     # label the pins in port order, then the probed inner nets
     set pins [list \
@@ -416,8 +431,9 @@ proc draw_pixel {} {
         label $name c $layer
         port make [incr n]
     }
-    foreach {name x} [list det [expr {37.25+$shift}] det_b [expr {38.85+$shift}] \
-                          det_early [expr {43.25+$shift}] sense [expr {42.6+$shift}]] {
+    set right [expr {$shift + $grow}]
+    foreach {name x} [list det [expr {37.25+$right}] det_b [expr {38.85+$right}] \
+                          det_early [expr {43.25+$right}] sense [expr {42.6+$right}]] {
         box values ${x}um 15.0um ${x}um 15.0um
         label $name c metal1
     }
@@ -433,7 +449,7 @@ proc draw_pixel {} {
         }
     }
     writeall force {*}$cells
-    puts "pixel: saved [llength $cells] cells, $W um wide"
+    puts "pixel: saved [llength $cells] cells, [format %.2f $W] um wide"
 }
 }
 

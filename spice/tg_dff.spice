@@ -38,10 +38,19 @@ xmfb_n master_fb clki master vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 xmfb_p master_fb clkb master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* slave input gate, open while clk is high
-xsin_n master_b clki slave vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+* slave feed
+* The slave takes the master through an inverter of its own. Fed from master_b, the
+* slave's old state kicked the master loop as the slave gate opened and moved the
+* capture point by 12 to 14 ps with the last read at ss 0 C.
+xisolaten isolated master vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsin_p master_b clkb slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xisolatep isolated master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slave input gate, open while clk is high
+xsin_n isolated clki slave vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsin_p isolated clkb slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slave latch
