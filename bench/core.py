@@ -9,7 +9,8 @@ from collections import namedtuple
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from humgate.column import PIXELS, Column, corner_from_environment, probes, report, run_bench  # noqa: E402
+from humgate.column import (PIXELS, Column, corner_from_environment, probes, report, run_bench,  # noqa: E402
+                            slave_presets)
 from humgate.measure import MeasurementError, spread  # noqa: E402
 
 SPAD = os.path.join(os.path.dirname(os.path.abspath(__file__)), "spad.spice")
@@ -83,9 +84,9 @@ class Core(Column):
     probes use. The quench driver's input stands in for the trigger pin as the timing reference.
     """
 
-    def _write(self, header, netlist, replicas, close_starts_low):
-        if replicas or close_starts_low:
-            raise MeasurementError("the core bench has no lift replicas and no preset flip-flops")
+    def _write(self, header, netlist, replicas):
+        if replicas:
+            raise MeasurementError("the core bench has no lift replicas")
         self.deck = os.path.join(self.workdir, "core.sp")
         lines = ["column core collection window", f".include {header}", f".include {netlist}",
                  f".include {SPAD}", "", DRIVE]
@@ -112,6 +113,7 @@ class Core(Column):
             nets = probes(pixel, self.extracted)
             saved += [nets[name] for name in ("det", "open", "close", "q_open", "q_close", "q_open_int",
                                               "q_close_int")]
+        lines += slave_presets(self.extracted)
         lines += ["", ".save " + " ".join(saved), ".end", ""]
         with open(self.deck, "w") as handle:
             handle.write("\n".join(lines))

@@ -109,8 +109,7 @@ def capture_sweep(column, window):
 def main():
     corner = corner_from_environment()
     column = Column(corner["workdir"], corner["header"], corner["netlist"], gates=2,
-                    gate_period=GATE_PERIOD, trigger_high=TRIGGER_HIGH, replicas=True,
-                    close_starts_low=True)
+                    gate_period=GATE_PERIOD, trigger_high=TRIGGER_HIGH, replicas=True)
     code, _, _ = column.trim("photon", corner["supply"], corner["temperature"])
     report("code", code)
 

@@ -55,6 +55,13 @@ def probes(pixel, extracted=True):
     }
 
 
+def slave_presets(extracted):
+    """Start every flip-flop's slave from a dark gate's read, since the operating point can leave
+    a latch anywhere. A captured photon then shows as a rising output."""
+    slave = "xpix{}_xff_{}_slave" if extracted else "xpix{}.xff_{}.slave"
+    return [f".ic v(xdut.xcore.{slave.format(pixel, edge)})=1.6" for pixel in PIXELS for edge in ("open", "close")]
+
+
 def is_extracted(netlist):
     """True when a sign-off netlist holds the drawn core, which is flat, rather than its schematic."""
     with open(netlist) as handle:
@@ -71,7 +78,7 @@ class Column:
     """A column with eight SPADs, gated by a train of triggers and lit by scheduled photons."""
 
     def __init__(self, workdir, header, netlist, gates=1, gate_period=40e-9, trigger_high=20e-9,
-                 replicas=False, close_starts_low=False, extra_saves=()):
+                 replicas=False, extra_saves=()):
         self.workdir = workdir
         self.gates = gates
         self.gate_period = gate_period
@@ -79,7 +86,7 @@ class Column:
         self.deck = os.path.join(workdir, "column.sp")
         self.extracted = is_extracted(netlist)
         self.extra_saves = list(extra_saves)
-        self._write(header, netlist, replicas, close_starts_low)
+        self._write(header, netlist, replicas)
         self.session = Session(os.path.join(workdir, "ngspice.log"), user_init_lines())
         self.session.load(self.deck)
         self.supply = None
@@ -102,7 +109,7 @@ class Column:
             points.append(f"{{{name}+{PHOTON_WIDTH + PHOTON_RISE:g}}} 0")
         return f"vphoton{pixel} photon{pixel} 0 pwl({' '.join(points)})"
 
-    def _write(self, header, netlist, replicas, close_starts_low):
+    def _write(self, header, netlist, replicas):
         lines = ["humgate column run", f".include {header}", f".include {netlist}", top_cell_text(),
                  f".include {FIXTURE}", ""]
 
@@ -126,12 +133,7 @@ class Column:
             lines += self._replicas()
             saved += ["v(lift_anode)", "v(threshold_anode)", "v(threshold_det)"]
 
-        if close_starts_low:
-            # The slave latch holds whatever the operating point left in it, so start every
-            # closing flip-flop at 0 and let a captured photon show as a rising output.
-            slave = "xpix{}_xff_close_slave" if self.extracted else "xpix{}.xff_close.slave"
-            lines += [f".ic v(xdut.xcore.{slave.format(pixel)})=1.6" for pixel in PIXELS]
-
+        lines += slave_presets(self.extracted)
         lines += [".save " + " ".join(saved), ".end", ""]
         with open(self.deck, "w") as handle:
             handle.write("\n".join(lines))

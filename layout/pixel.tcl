@@ -5,10 +5,10 @@ namespace eval pixel {
 # device sizes: name {generator w l nf}
 variable size
 array set size {
-    clk1n {nfet_01v8_lvt 0.64 0.15 1}   clk1p {pfet_01v8 1.26 0.15 1}
+    clk1n {nfet_01v8_lvt 0.96 0.15 1}   clk1p {pfet_01v8 1.89 0.15 1}
     clk2n {nfet_01v8_lvt 0.64 0.15 1}   clk2p {pfet_01v8 1.26 0.15 1}
-    min_n {nfet_01v8_lvt 0.84 0.15 1}   min_p {pfet_01v8 0.84 0.15 1}
-    m1n   {nfet_01v8_lvt 0.84 0.15 1}   m1p   {pfet_01v8 1.68 0.15 1}
+    min_n {nfet_01v8_lvt 1.26 0.15 1}   min_p {pfet_01v8 1.68 0.15 1}
+    m1n   {nfet_01v8_lvt 1.68 0.15 1}   m1p   {pfet_01v8 1.68 0.15 1}
     isolaten {nfet_01v8_lvt 0.42 0.15 1} isolatep {pfet_01v8 0.84 0.15 1}
     m2n   {nfet_01v8_lvt 0.84 0.15 1}   m2p   {pfet_01v8 0.84 0.15 1}
     mfb_n {nfet_01v8_lvt 0.84 0.15 1}   mfb_p {pfet_01v8 0.84 0.15 1}
@@ -30,13 +30,13 @@ array set size {
     drivern {nfet_01v8 1.0 0.15 1}
     driverp {pfet_01v8 3.5 0.15 1}
 }
-variable biasres {w 2 l 26}
+variable biasres {l 4.41}
 variable senseres {l 16}
 
-# The front end right of the bias switch moves with the bias resistor length,
-# and the cell width with it.
+# The front end from the sense resistor on is placed 4 um right of its own
+# coordinates.
 variable ox 0
-variable shift [expr {[dict get $biasres l] - 22}]
+variable shift 4.0
 variable H 25.0
 
 # painting helpers, all in um
@@ -288,9 +288,9 @@ proc draw_pixel {} {
     identify ff_close
     set ox $grow
 
-    # place the bias switch and the bias resistor, its tail end fixed
+    # place the bias switch and the bias resistor, its tail head at the switch's strap
     dev bias {*}$at(bias)
-    place biasres res_generic_po [expr {32.95 + $shift/2.0}] 15.0 90 $biasres
+    place biasres res_high_po_2p85 [expr {19.8 + [dict get $biasres l]/2 + 2.08}] 15.0 90 $biasres
 
     # join the two fingers of the bias switch below its diffusion
     lassign $at(bias) bx by
@@ -314,6 +314,12 @@ proc draw_pixel {} {
     set ox $grow
     via1 20.7 3.3 h
     rect metal1 20.965 8.235 21.255 8.6
+
+    # take the resistor's anode head up to metal3, clear of the pull-up route
+    set head [expr {19.8 + [dict get $biasres l] + 4.16 - 1.08}]
+    vias {via1 metal1 metal2} [expr {$head+0.15}] 14.3 [expr {$head+0.75}] 15.7
+    vias {via2 metal2 metal3} [expr {$head+0.2}] 14.35 [expr {$head+0.7}] 15.65
+    rect metal3 [expr {$head+0.05}] 14.85 [expr {45.5 + $shift}] 15.15
 
     # route det from the buffer to both flip-flops
     vwire metal2 18.8 9.77 15.23 0.3
@@ -355,9 +361,10 @@ proc draw_pixel {} {
     rect metal2 42.44 13.14 44.76 13.46
     via1 42.6 13.3
 
-    # route the anode: gate, resistor head, pin stack, quench drain and pull-up gate
+    # route the anode: gate, pad, pin stack, quench drain and pull-up gate
     lassign $at(sensep) px py
     rect metal1 44.695 13.16 44.985 14.1
+    rect metal1 44.035 14.05 46.08 15.95
     vias {via1 metal1 metal2} 44.3 14.3 45.85 15.7
     vias {via2 metal2 metal3} 45.2 14.35 45.85 15.65
     rect metal3 45.0 11.0 46.8 15.85

@@ -15,7 +15,7 @@ xquench anode quench_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
 * detector threshold at fs, 0 C and 1.98 V with low poly resistance and all
 * eight pixels pulling the vex supply through its 10 ohm, with the wider
 * detector pull-down below.
-xbiasres anode tail sky130_fd_pr__res_generic_po w=2 l=26
+xbiasres anode tail vss sky130_fd_pr__res_high_po_2p85 l=4.41
 * LVT with wide fingers for the lowest on-resistance per gate charge, about
 * 14 fF at the bias pin
 xbias tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2

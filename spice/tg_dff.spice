@@ -6,27 +6,27 @@
 * The pin drives one inverter only (about 2.4 fF). Both latches switch on the
 * buffered pair, and the master closes two inverter delays after the pin,
 * which takes that time off the setup.
-xclk1n clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
-+ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xclk1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-+ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xclk1n clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.96 l=0.15
++ ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xclk1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15
++ ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xclk2n clki clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 + ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xclk2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 + ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * master input gate, open while clk is low
-xmin_n d clkb master vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmin_p d clki master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmin_n d clkb master vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmin_p d clki master vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * master latch
 * Twice the slave's widths, and four times its PMOS width in the forward
 * inverter, so the fixed loads on the loop (input gate, slave gate, wire) weigh
 * less and a metastable state resolves faster than with the slave's sizes.
-xm1n master_b master vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm1n master_b master vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm1p master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm2n master_fb master_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15

@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from humgate.column import Column, Window
+from humgate.column import Column, Window, slave_presets
 from humgate.measure import MeasurementError
 
 PATH = os.path.join(os.path.dirname(os.path.dirname(__file__)), "bench", "core.py")
@@ -113,7 +113,7 @@ def test_core_deck_wraps_the_core_and_lights_every_anode(tmp_path):
     core.extracted = True
     core.gates = 1
     core.gate_period = 40e-9
-    core._write("header.spice", "column_core.spice", False, False)
+    core._write("header.spice", "column_core.spice", False)
     deck = (tmp_path / "core.sp").read_text()
     assert deck.splitlines()[0] == "column core collection window"
     assert "xcore win_open win_close quench_b bias anode0" in deck
@@ -124,6 +124,8 @@ def test_core_deck_wraps_the_core_and_lights_every_anode(tmp_path):
         assert f"v(xdut.xcore.xpix{pixel}_det)" in deck
         assert f"v(xdut.xcore.clk_close{pixel})" in deck
         assert f"cq_open{pixel} q_open{pixel} 0 20f" in deck
+        for edge in ("open", "close"):
+            assert f".ic v(xdut.xcore.xpix{pixel}_xff_{edge}_slave)=1.6" in deck
 
 
 def test_core_deck_refuses_column_options(tmp_path):
@@ -131,4 +133,12 @@ def test_core_deck_refuses_column_options(tmp_path):
     core.workdir = str(tmp_path)
     core.extracted = True
     with pytest.raises(MeasurementError):
-        core._write("header.spice", "column_core.spice", True, False)
+        core._write("header.spice", "column_core.spice", True)
+
+
+def test_slave_presets_start_both_flip_flops_of_every_pixel():
+    print("slave presets for a schematic core")
+    lines = slave_presets(False)
+    assert len(lines) == 16
+    assert ".ic v(xdut.xcore.xpix0.xff_open.slave)=1.6" in lines
+    assert ".ic v(xdut.xcore.xpix7.xff_close.slave)=1.6" in lines

@@ -7,11 +7,11 @@ Pixel flip-flop capture points with a SPAD model
 .param tphoton = 3n
 
 * wire loads of the drawn core, from its extraction
-.param cw_det = 12.1f cw_pin = 4.0f cw_stem = 12.0f cw_limb = 18.4f
-.param cw_clkb = 7.3f cw_clki = 6.3f cw_master = 3.4f cw_master_b = 4.1f cw_master_fb = 1.7f
-.param cw_slave = 4.6f cw_slave_b = 2.0f cw_slave_fb = 1.5f cw_q = 1.9f cw_qb = 1.9f
-.param cw_sense = 6.1f cw_tail = 4.6f cw_anode = 7.6f cw_out = 4.6f
-.param cw_early = 3.9f cw_det_b = 3.3f
+.param cw_det = 13.0f cw_pin = 4.0f cw_stem = 12.0f cw_limb = 18.4f
+.param cw_clkb = 8.1f cw_clki = 6.6f cw_master = 5.0f cw_master_b = 4.3f cw_master_fb = 1.7f
+.param cw_isolated = 1.5f cw_slave = 4.6f cw_slave_b = 2.0f cw_slave_fb = 1.5f cw_q = 1.8f cw_qb = 1.8f
+.param cw_sense = 6.1f cw_tail = 4.2f cw_anode = 11.3f cw_out = 4.7f
+.param cw_early = 4.3f cw_det_b = 3.6f
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -86,24 +86,29 @@ cq_int_open xpix.q_open_int vss {cw_q}
 cq_int_close xpix.q_close_int vss {cw_q}
 cq_b_open xpix.q_open_b vss {cw_qb}
 cq_b_close xpix.q_close_b vss {cw_qb}
-.subckt ff_wires clkb clki master master_b master_fb slave slave_b slave_fb vss
+.subckt ff_wires clkb clki master master_b master_fb isolated slave slave_b slave_fb vss
 cclkb clkb vss {cw_clkb}
 cclki clki vss {cw_clki}
 cmaster master vss {cw_master}
 cmaster_b master_b vss {cw_master_b}
 cmaster_fb master_fb vss {cw_master_fb}
+cisolated isolated vss {cw_isolated}
 cslave slave vss {cw_slave}
 cslave_b slave_b vss {cw_slave_b}
 cslave_fb slave_fb vss {cw_slave_fb}
 .ends ff_wires
 xwires_open xpix.xff_open.clkb xpix.xff_open.clki xpix.xff_open.master xpix.xff_open.master_b
-+ xpix.xff_open.master_fb xpix.xff_open.slave xpix.xff_open.slave_b xpix.xff_open.slave_fb vss ff_wires
++ xpix.xff_open.master_fb xpix.xff_open.isolated xpix.xff_open.slave xpix.xff_open.slave_b xpix.xff_open.slave_fb vss ff_wires
 xwires_close xpix.xff_close.clkb xpix.xff_close.clki xpix.xff_close.master xpix.xff_close.master_b
-+ xpix.xff_close.master_fb xpix.xff_close.slave xpix.xff_close.slave_b xpix.xff_close.slave_fb vss ff_wires
++ xpix.xff_close.master_fb xpix.xff_close.isolated xpix.xff_close.slave xpix.xff_close.slave_b xpix.xff_close.slave_fb vss ff_wires
 xwires_open_twin xdopen.xtwin_ff.clkb xdopen.xtwin_ff.clki xdopen.xtwin_ff.master xdopen.xtwin_ff.master_b
-+ xdopen.xtwin_ff.master_fb xdopen.xtwin_ff.slave xdopen.xtwin_ff.slave_b xdopen.xtwin_ff.slave_fb vss ff_wires
++ xdopen.xtwin_ff.master_fb xdopen.xtwin_ff.isolated xdopen.xtwin_ff.slave xdopen.xtwin_ff.slave_b xdopen.xtwin_ff.slave_fb vss ff_wires
 xwires_close_twin xdclose.xtwin_ff.clkb xdclose.xtwin_ff.clki xdclose.xtwin_ff.master xdclose.xtwin_ff.master_b
-+ xdclose.xtwin_ff.master_fb xdclose.xtwin_ff.slave xdclose.xtwin_ff.slave_b xdclose.xtwin_ff.slave_fb vss ff_wires
++ xdclose.xtwin_ff.master_fb xdclose.xtwin_ff.isolated xdclose.xtwin_ff.slave xdclose.xtwin_ff.slave_b xdclose.xtwin_ff.slave_fb vss ff_wires
+
+* start every slave from a dark gate's read, since the operating point can leave a latch anywhere
+.ic v(xpix.xff_open.slave)=1.6 v(xpix.xff_close.slave)=1.6
+.ic v(xdopen.xtwin_ff.slave)=1.6 v(xdclose.xtwin_ff.slave)=1.6
 
 .control
 save v(vdd) v(photon) v(xpix.det) v(clk_open) v(clk_close) v(q_open) v(q_close)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Pixel capture sensitivity to each device's mismatch"""
 
+import argparse
 import math
 import os
 import re
@@ -99,14 +100,15 @@ def shifts(path, model, parameters):
     raise ValueError(f"no mismatch coefficient for {model}")
 
 
-def fixture_text():
-    """The capture bench's circuit, with every slave starting from a dark gate's read."""
+def fixture_text(last_read=0):
+    """The capture bench's circuit, with every slave holding the last read given."""
     with open(FIXTURE) as handle:
         text = handle.read().replace("$ROOT", ROOT)
     body = text.split("\n", 1)[1].split(".control", 1)[0]
+    body = "".join(line for line in body.splitlines(keepends=True) if not line.lower().startswith(".ic"))
     slaves = ("xpix.xff_open", "xpix.xff_close", "xdopen.xtwin_ff", "xdclose.xtwin_ff")
-    supply = float(os.environ["SIGNOFF_VDD"])
-    return body + "".join(f".ic v({flop}.slave)={supply:g}\n" for flop in slaves)
+    level = 0 if last_read else float(os.environ["SIGNOFF_VDD"])
+    return body + "".join(f".ic v({flop}.slave)={level:g}\n" for flop in slaves)
 
 
 def bisect_lines(edge, low, high, halvings, stop):
@@ -151,12 +153,12 @@ def control_lines(jobs, clocks, nominal):
     return lines
 
 
-def run_deck(folder, name, header, netlist, controls):
+def run_deck(folder, name, header, netlist, controls, last_read=0):
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(["pixel capture sensitivity", f".include {header}", f".include {netlist}",
-                                fixture_text()] + controls))
+                                fixture_text(last_read)] + controls))
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as handle:
         return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
@@ -171,7 +173,7 @@ def read_log(log, pattern):
     return re.findall(pattern, text, re.MULTILINE)
 
 
-def nominal_capture(workdir, header, netlist):
+def nominal_capture(workdir, header, netlist, last_read=0):
     """Clock edges at the pins, then each edge's capture point without a moved device."""
     controls = [".control", "save v(vdd) v(photon) v(q_open) v(q_close) v(clk_open) v(clk_close)", "tran 10p 5n"]
     for edge in ("open", "close"):
@@ -192,7 +194,8 @@ def nominal_capture(workdir, header, netlist):
                                  clocks[edge] + RESOLVE)
         controls.append(f"echo \"capture {edge} $&found\"")
     controls += ["quit", ".endc", ".end", ""]
-    process, log = run_deck(os.path.join(workdir, "nominal"), "capture", header, netlist, controls)
+    process, log = run_deck(os.path.join(workdir, "nominal"), f"capture{last_read}", header, netlist, controls,
+                            last_read)
     if process.wait():
         raise SystemExit("error: the capture run failed")
     nominal = {edge: float(value) for edge, value in read_log(log, r"^capture (\w+) (\S+)")}
@@ -202,6 +205,10 @@ def nominal_capture(workdir, header, netlist):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--only", help="move only the devices under this instance prefix, such as xpix.xff_open")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    arguments = parser.parse_args()
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         workdir = os.environ["SIGNOFF_DIR"]
@@ -214,6 +221,8 @@ def main():
     sources = {"pixel_frontend": cells, "tg_dff": cells, "bench_clock": fixture_text()}
     jobs = []
     for block, prefix, edges in BLOCKS:
+        if arguments.only and prefix != arguments.only:
+            continue
         devices = subckt_devices(sources[block], block)
         if not devices:
             raise SystemExit(f"error: no devices found in {block}")
@@ -225,14 +234,16 @@ def main():
     print(f"pixel_sensitivity: {len(jobs)} device moves", flush=True)
 
     clocks, nominal = nominal_capture(workdir, header, netlist)
+    _, after_hit = nominal_capture(workdir, header, netlist, last_read=1)
     for edge in ("open", "close"):
         print(f"pixel_sensitivity: {edge} clock {clocks[edge] * 1e9:.4f} ns, "
               f"capture point {nominal[edge] * 1e9:.4f} ns", flush=True)
+        print(f"memory_{edge}_ps = {(after_hit[edge] - nominal[edge]) * 1e12:.3f}", flush=True)
 
     # Share the moves among the workers, one folder and one ngspice each
     runs = []
-    for worker in range(WORKERS):
-        share = list(range(worker, len(jobs), WORKERS))
+    for worker in range(arguments.workers):
+        share = list(range(worker, len(jobs), arguments.workers))
         if not share:
             continue
         controls = control_lines([jobs[index] for index in share], clocks, nominal)
