@@ -11,10 +11,12 @@ xquench anode quench_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
 
 * bias path
 * The resistor sets both the arming time constant and the lift, so it
-* dominates the path. 2 x 26 um, about 625 ohm, holds the lift 100 mV over the
-* detector threshold at fs, 0 C and 1.98 V with low poly resistance and all
-* eight pixels pulling the vex supply through its 10 ohm, with the wider
-* detector pull-down below.
+* dominates the path. About 645 ohm at 27 C, the value of the 2 x 26 um generic
+* poly that it replaces, which held the lift 100 mV over the detector threshold
+* at fs, 0 C and 1.98 V with low poly resistance and all eight pixels pulling
+* the vex supply through its 10 ohm. High-resistance poly 2.85 um wide spreads
+* by 0.8% sigma, mostly in its head, where the generic poly spread by 1.7% and
+* moved the photon's capture by 2.2 ps per sigma at ss 0 C.
 xbiasres anode tail vss sky130_fd_pr__res_high_po_2p85 l=4.41
 * LVT with wide fingers for the lowest on-resistance per gate charge, about
 * 14 fF at the bias pin
@@ -49,17 +51,18 @@ xdetp det_early sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 * The flip-flops compare det against their own thresholds, so their mismatch
 * turns into capture offset in inverse proportion to det's slope. The buffer
 * gives them a fast edge and takes the det route off the detector inverter.
-* Wide NMOS for the falling det_b, which carries the photon edge. The 1 um
+* Wide NMOS for the falling det_b, which carries the photon edge. The 1.2 um
 * PMOS only raises det_b at arming.
 xbuffern det_b det_early vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
-xbufferp det_b det_early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Strong PMOS for the rising det into about 12 fF of route and both
-* flip-flops. The 1 um NMOS takes det to 10% of vdd at arming, 0.46 ns ahead
-* of the opening at ss 85 C.
-xdrivern det det_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufferp det_b det_early vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+* Strong PMOS for the rising det into about 13 fF of route and both
+* flip-flops. The 1.6 um NMOS takes det to 10% of vdd at arming 0.50 ns ahead
+* of the opening at ss 85 C, through the flip-flops' wide input gates into both
+* master nodes, where 1 um left 0.35 ns.
+xdrivern det det_b vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15
++ ad=0.464 as=0.464 pd=3.78 ps=3.78
 xdriverp det det_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15
 + ad=1.015 as=1.015 pd=7.58 ps=7.58
 
