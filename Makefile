@@ -5,14 +5,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_RUN := build/signoff/humgate.sim.gate_cycle/spec/gate_cycle/tt_027C_1v80/command.log
 
-.PHONY: all gate_cycle test deps pytest signoff blocks crossed clean layout collection model_sweeps docdeps datasheet
+.PHONY: all gate_cycle test deps pytest signoff blocks sensitivity crossed clean layout collection model_sweeps docdeps datasheet
 
 all: gate_cycle
 
 # run the whole column through four gates at the typical corner and print its reads
 gate_cycle: layout
 	signoff sim signoff/humgate.toml gate_cycle --corner tt_027C_1v80
-	@grep '^gate_cycle:' $(MAIN_RUN) | sed 's/^gate_cycle: //'
+	@reads="$$(grep '^gate_cycle:' $(MAIN_RUN))" && echo "$$reads" | sed 's/^gate_cycle: //'
 
 test: pytest signoff
 
@@ -40,6 +40,11 @@ crossed: layout
 # block testbenches at every corner, as used while sizing
 blocks:
 	signoff run bench/blocks/blocks.toml --only spec
+
+# every device of the pixel moved alone by its own mismatch sigma at ss 0 C, the budget of the
+# collection window's skew
+sensitivity:
+	signoff sim bench/blocks/blocks.toml pixel_sensitivity --corner ss_000C_1v62 --samples 0
 
 # draw the column core in Magic and check that it wrote its GDS
 layout:

@@ -112,7 +112,8 @@ class Core(Column):
         for pixel in PIXELS:
             nets = probes(pixel, self.extracted)
             saved += [nets[name] for name in ("det", "open", "close", "q_open", "q_close", "q_open_int",
-                                              "q_close_int")]
+                                              "q_close_int", "master_open", "slave_open", "master_close",
+                                              "slave_close")]
         lines += slave_presets(self.extracted)
         lines += ["", ".save " + " ".join(saved), ".end", ""]
         with open(self.deck, "w") as handle:

@@ -420,3 +420,46 @@ schematics.
      - minor
      - The bias driver's stages are widened or grown in pairs.
      - Not built yet (``signoff/pending``).
+   * - P1
+     - An inverter between master_b and the slave's input gate, with q left where it is,
+       inverts q, so a photon in the window reads 10 and every read row scores zero.
+     - serious
+     - The slave's own inverter is fed from master rather than master_b, so it drives the
+       slave with master_b's sense and q is unchanged. It keeps the slave's old state off
+       the master loop, which moved the capture point by 13.7 ps (opening) and 12.1 ps
+       (closing) with the last read at ss 0 C (``doc/failures/pixel-dff-capture-spread.rst``).
+     - Rows photon_read, main_typical and main_corners, PHOTON_READ_STATUS. The capture
+       memory is 0.56 and 0.57 ps at ss 0 C (rows capture_memory_open and
+       capture_memory_close of ``bench/blocks/blocks.toml``, against the 1 ps budget).
+   * - P2
+     - At 4 ps of photon lead and 2 ps per tree leaf, the worst of 60 samples averages
+       23.5 ps, and with 15 ps of systematic skew most runs exceed 30 ps.
+     - serious
+     - Systematic skew held under 5 ps. A one-at-a-time run of every device of the pixel at
+       its own sigma (``bench/blocks/pixel_sensitivity.py``) sized the flip-flop's master
+       input gate, master inverter and first clock inverter and moved the bias resistor to
+       high-resistance poly. The opening flip-flop's share fell from 3.8 to 2.2 ps and the
+       front end's from 4.3 to 4.1 ps sigma at ss 0 C. The front end stays over its 2.8 ps,
+       mostly in the anode threshold's LVT pull-down (2.4 ps), which cannot grow without
+       slowing the arming.
+     - Rows skew, core_skew and skew_mismatch, SKEW_STATUS.
+   * - P3
+     - The isolating inverter took clock-to-q from 246 to 288 ps against the 250 ps budget.
+     - minor
+     - Fed from master, the new inverter adds no stage to the path from the master to q.
+     - Row dff_clk_to_q of the pixel_dff bench: 228 ps at ss 0 C (213 ps before), setup
+       53 ps against 80 ps.
+   * - P4
+     - A deep n-well tied to vss_timing shorts vdd to vss_timing through the timing blocks'
+       PMOS wells.
+     - minor
+     - The isolated p-well ties to vss_timing and the deep n-well with its ring to vdd.
+     - Not built yet: the timing blocks are still schematics (``signoff/pending``).
+   * - P5
+     - Once drawn, the extraction shows ideal isolation and understates the deep n-well's
+       junctions.
+     - minor
+     - The supply bench is to bracket the substrate path between vss and vss_timing with
+       10 ohm and 1 kohm once the blocks are drawn.
+     - Not built yet: the timing blocks are still schematics and the supply bench has no
+       substrate path (``signoff/pending``).

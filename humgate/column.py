@@ -42,6 +42,9 @@ Collection = namedtuple("Collection", "trigger opening closing clock_opening clo
 
 def probes(pixel, extracted=True):
     """Nets of one pixel that the benches read, named as in the extracted core or in its schematic."""
+    flop = f"xdut.xcore.xpix{pixel}_xff_{{}}_{{}}" if extracted else f"xdut.xcore.xpix{pixel}.xff_{{}}.{{}}"
+    latches = {f"{node}_{edge}": f"v({flop.format(edge, node)})"
+               for edge in ("open", "close") for node in ("master", "slave")}
     return {
         "anode": f"v(anode{pixel})",
         "det": f"v(xdut.xcore.xpix{pixel}_det)" if extracted else f"v(xdut.xcore.xpix{pixel}.det)",
@@ -52,6 +55,7 @@ def probes(pixel, extracted=True):
         "q_close": f"v(q_close{pixel})",
         "q_open_int": f"v(xdut.xcore.xpix{pixel}_q_open_int)" if extracted else f"v(xdut.xcore.xpix{pixel}.q_open_int)",
         "q_close_int": f"v(xdut.xcore.xpix{pixel}_q_close_int)" if extracted else f"v(xdut.xcore.xpix{pixel}.q_close_int)",
+        **latches,
     }
 
 
@@ -270,14 +274,27 @@ class Column:
     def edge_reads(self, times, pin, clocks):
         """Light pixel k at times[k] in one gate; true where its flip-flop on that pin stored a 1.
 
-        The flip-flop's own output is read, ahead of the pin's buffers, when the run stops
-        EDGE_SETTLE after the last clock edge. A photon whose flip-flop has not settled by then
-        lies within a small fraction of a picosecond of the capture point, so its half-way
-        level decides.
+        The flip-flop's own output is read, ahead of the pin's buffers, once the master and
+        the slave of every pixel's flip-flop on that pin stand within 10% of a rail. The run
+        stops EDGE_SETTLE after the last clock edge, and runs again to the read-out time when a
+        photon close to a capture point has left a master undecided by then.
         """
+        flop = "close" if pin == "q_close" else "open"
         self.schedule({(pixel, 0): time for pixel, time in zip(PIXELS, times)})
         self.run(gates=1, stop=max(clocks) + EDGE_SETTLE)
-        return [stored[pin == "q_close"] for stored in self.stored_reads()]
+        if not self.latches_settled(flop):
+            print(f"{flop} flip-flops unsettled {EDGE_SETTLE * 1e9:g} ns after the clock, run to the read-out time",
+                  flush=True)
+            self.run(gates=1, stop=self.trigger_time(0) + READ_AFTER_TRIGGER)
+            if not self.latches_settled(flop):
+                raise measure.MeasurementError(f"a {flop} flip-flop has not settled by the read-out time")
+        return [stored[flop == "close"] for stored in self.stored_reads()]
+
+    def latches_settled(self, flop):
+        """True where the master and the slave of every pixel's flip-flop on one edge end within 10% of a rail."""
+        levels = [self.wave(probes(pixel, self.extracted)[f"{node}_{flop}"])[-1] / self.supply
+                  for pixel in PIXELS for node in ("master", "slave")]
+        return all(level < 0.1 or level > 0.9 for level in levels)
 
     def stored_reads(self):
         """Both flip-flops of every pixel at the end of the last run, read at their own outputs."""

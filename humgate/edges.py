@@ -18,7 +18,9 @@ def search(probe, estimates, step, resolution, probes=12, reach=None, seen=None)
     in doubling steps until its read changes, then halves its bracket to the resolution. A pixel
     that has converged keeps a photon at the middle of its bracket, so every probe lights every
     pixel alike. seen gives one earlier (time, flag) read a pixel, or None, which bounds its
-    bracket from the start. Returns one Bracket a pixel.
+    bracket from the start. The first probe is at the estimates even where an earlier read has
+    settled that side, as a check, and a read that contradicts another of the same pixel, early
+    at or after a late one, stops the search. Returns one Bracket a pixel.
     """
     estimates = list(estimates)
     if not estimates:
@@ -33,20 +35,31 @@ def search(probe, estimates, step, resolution, probes=12, reach=None, seen=None)
     late = [None] * len(estimates)
     reaches = [step] * len(estimates)
     times = list(estimates)
+    latest_early = [None] * len(estimates)
+    earliest_late = [None] * len(estimates)
 
-    # start from the reads already made, and never probe a side already known
+    def record(pixel, time, flag):
+        if flag:
+            latest_early[pixel] = time if latest_early[pixel] is None else max(latest_early[pixel], time)
+        else:
+            earliest_late[pixel] = time if earliest_late[pixel] is None else min(earliest_late[pixel], time)
+        if (latest_early[pixel] is not None and earliest_late[pixel] is not None
+                and latest_early[pixel] >= earliest_late[pixel]):
+            raise EdgeSearchError(f"pixel {pixel}: read early at {latest_early[pixel]:g}, at or after a late "
+                                  f"read at {earliest_late[pixel]:g}")
+
+    # start from the reads already made
     for pixel, read in enumerate(seen or [None] * len(estimates)):
         if read is None:
             continue
         time, flag = read
         if not isinstance(flag, bool):
             raise EdgeSearchError(f"pixel {pixel}: read {flag!r} is not a flag")
+        record(pixel, time, flag)
         if flag:
             early[pixel] = time
-            times[pixel] = max(times[pixel], time + step)
         else:
             late[pixel] = time
-            times[pixel] = min(times[pixel], time - step)
 
     for count in range(1, probes + 1):
         flags = list(probe(list(times)))
@@ -57,12 +70,13 @@ def search(probe, estimates, step, resolution, probes=12, reach=None, seen=None)
         for pixel, flag in enumerate(flags):
             if not isinstance(flag, bool):
                 raise EdgeSearchError(f"pixel {pixel}: read {flag!r} is not a flag")
+            record(pixel, times[pixel], flag)
             if early[pixel] is not None and late[pixel] is not None and late[pixel] - early[pixel] <= limit:
                 continue
             if flag:
-                early[pixel] = times[pixel]
+                early[pixel] = times[pixel] if early[pixel] is None else max(early[pixel], times[pixel])
             else:
-                late[pixel] = times[pixel]
+                late[pixel] = times[pixel] if late[pixel] is None else min(late[pixel], times[pixel])
 
         # place the next photons
         for pixel in range(len(times)):

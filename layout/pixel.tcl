@@ -26,7 +26,7 @@ array set size {
     detn   {nfet_01v8_lvt 0.72 0.15 1}
     detp   {pfet_01v8 1.5 0.15 1}
     buffern {nfet_01v8 1.5 0.15 1}
-    bufferp {pfet_01v8 1.2 0.15 1}
+    bufferp {pfet_01v8 2.6 0.15 1}
     drivern {nfet_01v8 1.6 0.15 1}
     driverp {pfet_01v8 3.5 0.15 1}
 }

@@ -51,12 +51,14 @@ xdetp det_early sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 * The flip-flops compare det against their own thresholds, so their mismatch
 * turns into capture offset in inverse proportion to det's slope. The buffer
 * gives them a fast edge and takes the det route off the detector inverter.
-* Wide NMOS for the falling det_b, which carries the photon edge. The 1.2 um
-* PMOS only raises det_b at arming.
+* Wide NMOS for the falling det_b, which carries the photon edge. The PMOS
+* only raises det_b at arming, and it is 2.6 um for the detector-low margin at
+* fs 85 C 1.62 V, where the slow PMOS held det high 0.27 ns before the opening
+* at 1.2 um and 0.31 ns at 2.6 um. Its gate adds 0.3 ps per sigma to xdetp.
 xbuffern det_b det_early vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
-xbufferp det_b det_early vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
+xbufferp det_b det_early vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
 * Strong PMOS for the rising det into about 13 fF of route and both
 * flip-flops. The 1.6 um NMOS takes det to 10% of vdd at arming 0.50 ns ahead
 * of the opening at ss 85 C, through the flip-flops' wide input gates into both

@@ -142,3 +142,20 @@ def test_slave_presets_start_both_flip_flops_of_every_pixel():
     assert len(lines) == 16
     assert ".ic v(xdut.xcore.xpix0.xff_open.slave)=1.6" in lines
     assert ".ic v(xdut.xcore.xpix7.xff_close.slave)=1.6" in lines
+
+
+def test_latches_settle_only_at_the_rails():
+    print("flip-flop latches at the end of a run")
+    column = Column.__new__(Column)
+    column.extracted = True
+    column.supply = 1.8
+    column.waves = {}
+    for pixel in range(8):
+        for edge in ("open", "close"):
+            column.waves[f"v(xdut.xcore.xpix{pixel}_xff_{edge}_master)"] = [0.9, 1.79]
+            column.waves[f"v(xdut.xcore.xpix{pixel}_xff_{edge}_slave)"] = [0.9, 0.01]
+    assert column.latches_settled("open") and column.latches_settled("close")
+    # one master half-way at the end of the run
+    column.waves["v(xdut.xcore.xpix5_xff_close_master)"] = [1.79, 0.95]
+    assert column.latches_settled("open")
+    assert not column.latches_settled("close")

@@ -102,8 +102,9 @@ def test_earlier_reads_bound_the_search():
     brackets = search(threshold_probe(edges, calls), [0.0] * 4, 1.0, 1.0, seen=seen)
     for edge, bracket in zip(edges, brackets):
         assert bracket.early < edge <= bracket.late
-    # no pixel is probed on a side that its earlier read already settled
-    assert all(times[0] > 2.0 and times[1] < -1.0 and times[3] < 7.0 for times in calls)
+    # the first probe checks the estimates, and no later one probes a side already settled
+    assert calls[0] == [0.0] * 4
+    assert all(times[0] > 2.0 and times[1] < -1.0 and times[3] < 7.0 for times in calls[1:])
 
 
 def test_shared_pass_reads_come_back_with_their_times():
@@ -128,3 +129,25 @@ def test_shared_offset_of_edges_wider_than_the_span():
     assert offset == pytest.approx(3.5)
     assert min(edges) <= offset <= max(edges)
     assert [flag for _, flag in reads] == [False] * 8
+
+
+def test_a_read_against_an_earlier_one_stops_the_search():
+    # Pixel 0's flip-flop reads late in a band 3 to 6 ps before its 10 ps edge. The shared
+    # pass read it late at 5 ps, in the band, and its estimate of 8.5 ps reads early.
+    print("a band of late reads before the edge")
+
+    def banded(times):
+        return [not (4.0 <= time < 7.0) and time < 10.0 for time in times]
+
+    with pytest.raises(EdgeSearchError, match="pixel 0: read early at 8.5, at or after a late read at 5"):
+        search(banded, [8.5], 1.0, 0.25, seen=[(5.0, False)])
+    # from an estimate beyond the band the same pixel finds its edge
+    bracket, = search(banded, [9.0], 1.0, 0.25, seen=[(8.0, True)])
+    assert bracket.early < 10.0 <= bracket.late
+
+
+def test_a_read_against_the_shared_pass_stops_the_search():
+    # the shared pass read pixel 0 early at 2 ps, and the search's look at 1 ps reads late
+    print("a read that changes between two looks")
+    with pytest.raises(EdgeSearchError, match="pixel 0: read early at 2, at or after a late read at 1"):
+        search(lambda times: [time < 0.5 for time in times], [1.0], 1.0, 0.25, seen=[(2.0, True)])

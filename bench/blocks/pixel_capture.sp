@@ -106,9 +106,11 @@ xwires_open_twin xdopen.xtwin_ff.clkb xdopen.xtwin_ff.clki xdopen.xtwin_ff.maste
 xwires_close_twin xdclose.xtwin_ff.clkb xdclose.xtwin_ff.clki xdclose.xtwin_ff.master xdclose.xtwin_ff.master_b
 + xdclose.xtwin_ff.master_fb xdclose.xtwin_ff.isolated xdclose.xtwin_ff.slave xdclose.xtwin_ff.slave_b xdclose.xtwin_ff.slave_fb vss ff_wires
 
-* start every slave from a dark gate's read, since the operating point can leave a latch anywhere
-.ic v(xpix.xff_open.slave)=1.6 v(xpix.xff_close.slave)=1.6
-.ic v(xdopen.xtwin_ff.slave)=1.6 v(xdclose.xtwin_ff.slave)=1.6
+* Start every slave from a set read, since the operating point can leave a latch anywhere.
+* At the supply it holds a dark gate's read, at 0 V a read of 1.
+.param slave_start = {vdd}
+.ic v(xpix.xff_open.slave)={slave_start} v(xpix.xff_close.slave)={slave_start}
+.ic v(xdopen.xtwin_ff.slave)={slave_start} v(xdclose.xtwin_ff.slave)={slave_start}
 
 .control
 save v(vdd) v(photon) v(xpix.det) v(clk_open) v(clk_close) v(q_open) v(q_close)
@@ -137,81 +139,105 @@ echo "photon_to_det_ps = $&photon_to_det_ps"
 let delay = tdet-tphoton_edge
 set delay = $&delay
 
-* Bisect the photon time for each flip-flop to 0.1 ps. The early bound must read 1 and the
-* late bound 0, or the figure is left out and the row fails.
-foreach index 0 1
-  if $index eq 0
-    set edge = open
-    set tclock = $topen
+* Bisect the photon time for each flip-flop to 0.1 ps, first after a dark gate and then after
+* a read of 1. The early bound must read 1 and the late bound 0, or the figure is left out
+* and the row fails.
+let supply_value = v(vdd)[0]
+set supply_value = $&supply_value
+foreach last_read 0 1
+  if $last_read eq 0
+    alterparam slave_start = $supply_value
   else
-    set edge = close
-    set tclock = $tclose
+    alterparam slave_start = 0
   end
-  let stop = 1e-9*ceil(($tclock + 2e-9)*1e9)
-  let read_at = stop - 10e-12
-  set stop = $&stop
-  set read_at = $&read_at
-  let early = $tclock - $delay - 150e-12
-  let late = $tclock - $delay + 100e-12
-  set pass_at = $&early
-  set fail_at = $&late
-  set valid = 1
+  foreach index 0 1
+    if $index eq 0
+      set edge = open
+      set tclock = $topen
+    else
+      set edge = close
+      set tclock = $tclose
+    end
+    let stop = 1e-9*ceil(($tclock + 2e-9)*1e9)
+    let read_at = stop - 10e-12
+    set stop = $&stop
+    set read_at = $&read_at
+    let early = $tclock - $delay - 150e-12
+    let late = $tclock - $delay + 100e-12
+    set pass_at = $&early
+    set fail_at = $&late
+    set valid = 1
 
-  * check both bounds
-  alterparam tphoton = $pass_at
-  reset
-  tran 10p $stop
-  meas tran qend find v(q_$edge) at=$read_at
-  meas tran tdet when v(xpix.det)=0.5*v(vdd)[0] rise=1
-  meas tran tpin when v(clk_$edge)=0.5*v(vdd)[0] rise=1
-  meas tran tphoton_edge when v(photon)=0.5 rise=1
-  let offset = (tpin-tdet)*1e12
-  set capture = $&offset
-  let lead = (tpin-tphoton_edge)*1e12
-  set photon_lead = $&lead
-  if qend lt 0.5*v(vdd)[0]
-    set valid = 0
-    echo "pixel_capture: $edge flip-flop misses a photon 150 ps ahead of its capture point"
-  end
-  alterparam tphoton = $fail_at
-  reset
-  tran 10p $stop
-  meas tran qend find v(q_$edge) at=$read_at
-  if qend gt 0.5*v(vdd)[0]
-    set valid = 0
-    echo "pixel_capture: $edge flip-flop takes a photon 100 ps after its capture point"
-  end
-
-  * bisect, keeping the offset of the latest photon that was taken
-  repeat 12
-    let trial = 0.5*($pass_at + $fail_at)
-    set trial_value = $&trial
-    alterparam tphoton = $trial_value
+    * check both bounds
+    alterparam tphoton = $pass_at
+    reset
+    tran 10p $stop
+    meas tran qend find v(q_$edge) at=$read_at
+    meas tran tdet when v(xpix.det)=0.5*v(vdd)[0] rise=1
+    meas tran tpin when v(clk_$edge)=0.5*v(vdd)[0] rise=1
+    meas tran tphoton_edge when v(photon)=0.5 rise=1
+    let offset = (tpin-tdet)*1e12
+    set capture = $&offset
+    let lead = (tpin-tphoton_edge)*1e12
+    set photon_lead = $&lead
+    if qend lt 0.5*v(vdd)[0]
+      set valid = 0
+      echo "pixel_capture: $edge flip-flop misses a photon 150 ps ahead of its capture point"
+    end
+    alterparam tphoton = $fail_at
     reset
     tran 10p $stop
     meas tran qend find v(q_$edge) at=$read_at
     if qend gt 0.5*v(vdd)[0]
-      meas tran tdet when v(xpix.det)=0.5*v(vdd)[0] rise=1
-      meas tran tpin when v(clk_$edge)=0.5*v(vdd)[0] rise=1
-      meas tran tphoton_edge when v(photon)=0.5 rise=1
-      let offset = (tpin-tdet)*1e12
-      set capture = $&offset
-      let lead = (tpin-tphoton_edge)*1e12
-      set photon_lead = $&lead
-      set pass_at = $trial_value
-    else
-      set fail_at = $trial_value
+      set valid = 0
+      echo "pixel_capture: $edge flip-flop takes a photon 100 ps after its capture point"
     end
-  end
-  let bracket = ($fail_at - $pass_at)*1e12
-  echo "pixel_capture: $edge bracket $&bracket ps, offset $capture ps, photon lead $photon_lead ps"
-  if $valid eq 1
-    if $index eq 0
-      echo "capture_open_ps = $capture"
-      echo "photon_open_ps = $photon_lead"
-    else
-      echo "capture_close_ps = $capture"
-      echo "photon_close_ps = $photon_lead"
+
+    * bisect, keeping the offset of the latest photon that was taken
+    repeat 12
+      let trial = 0.5*($pass_at + $fail_at)
+      set trial_value = $&trial
+      alterparam tphoton = $trial_value
+      reset
+      tran 10p $stop
+      meas tran qend find v(q_$edge) at=$read_at
+      if qend gt 0.5*v(vdd)[0]
+        meas tran tdet when v(xpix.det)=0.5*v(vdd)[0] rise=1
+        meas tran tpin when v(clk_$edge)=0.5*v(vdd)[0] rise=1
+        meas tran tphoton_edge when v(photon)=0.5 rise=1
+        let offset = (tpin-tdet)*1e12
+        set capture = $&offset
+        let lead = (tpin-tphoton_edge)*1e12
+        set photon_lead = $&lead
+        set pass_at = $trial_value
+      else
+        set fail_at = $trial_value
+      end
+    end
+    let bracket = ($fail_at - $pass_at)*1e12
+    echo "pixel_capture: after a read of $last_read, $edge bracket $&bracket ps, offset $capture ps, photon lead $photon_lead ps"
+
+    * report the dark start, and the move of the photon lead after a read of 1
+    if $valid eq 1
+      if $last_read eq 0
+        if $index eq 0
+          echo "capture_open_ps = $capture"
+          echo "photon_open_ps = $photon_lead"
+          set dark_open = $photon_lead
+        else
+          echo "capture_close_ps = $capture"
+          echo "photon_close_ps = $photon_lead"
+          set dark_close = $photon_lead
+        end
+      else
+        if $index eq 0
+          let memory = $photon_lead - $dark_open
+          echo "memory_open_ps = $&memory"
+        else
+          let memory = $photon_lead - $dark_close
+          echo "memory_close_ps = $&memory"
+        end
+      end
     end
   end
 end

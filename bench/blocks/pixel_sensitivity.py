@@ -100,15 +100,12 @@ def shifts(path, model, parameters):
     raise ValueError(f"no mismatch coefficient for {model}")
 
 
-def fixture_text(last_read=0):
-    """The capture bench's circuit, with every slave holding the last read given."""
+def fixture_text():
+    """The capture bench's circuit, with every slave starting from a dark gate's read."""
     with open(FIXTURE) as handle:
         text = handle.read().replace("$ROOT", ROOT)
     body = text.split("\n", 1)[1].split(".control", 1)[0]
-    body = "".join(line for line in body.splitlines(keepends=True) if not line.lower().startswith(".ic"))
-    slaves = ("xpix.xff_open", "xpix.xff_close", "xdopen.xtwin_ff", "xdclose.xtwin_ff")
-    level = 0 if last_read else float(os.environ["SIGNOFF_VDD"])
-    return body + "".join(f".ic v({flop}.slave)={level:g}\n" for flop in slaves)
+    return body
 
 
 def bisect_lines(edge, low, high, halvings, stop):
@@ -153,12 +150,12 @@ def control_lines(jobs, clocks, nominal):
     return lines
 
 
-def run_deck(folder, name, header, netlist, controls, last_read=0):
+def run_deck(folder, name, header, netlist, controls):
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(["pixel capture sensitivity", f".include {header}", f".include {netlist}",
-                                fixture_text(last_read)] + controls))
+                                fixture_text()] + controls))
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as handle:
         return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
@@ -173,7 +170,7 @@ def read_log(log, pattern):
     return re.findall(pattern, text, re.MULTILINE)
 
 
-def nominal_capture(workdir, header, netlist, last_read=0):
+def nominal_capture(workdir, header, netlist):
     """Clock edges at the pins, then each edge's capture point without a moved device."""
     controls = [".control", "save v(vdd) v(photon) v(q_open) v(q_close) v(clk_open) v(clk_close)", "tran 10p 5n"]
     for edge in ("open", "close"):
@@ -194,8 +191,7 @@ def nominal_capture(workdir, header, netlist, last_read=0):
                                  clocks[edge] + RESOLVE)
         controls.append(f"echo \"capture {edge} $&found\"")
     controls += ["quit", ".endc", ".end", ""]
-    process, log = run_deck(os.path.join(workdir, "nominal"), f"capture{last_read}", header, netlist, controls,
-                            last_read)
+    process, log = run_deck(os.path.join(workdir, "nominal"), "capture", header, netlist, controls)
     if process.wait():
         raise SystemExit("error: the capture run failed")
     nominal = {edge: float(value) for edge, value in read_log(log, r"^capture (\w+) (\S+)")}
@@ -234,11 +230,9 @@ def main():
     print(f"pixel_sensitivity: {len(jobs)} device moves", flush=True)
 
     clocks, nominal = nominal_capture(workdir, header, netlist)
-    _, after_hit = nominal_capture(workdir, header, netlist, last_read=1)
     for edge in ("open", "close"):
         print(f"pixel_sensitivity: {edge} clock {clocks[edge] * 1e9:.4f} ns, "
               f"capture point {nominal[edge] * 1e9:.4f} ns", flush=True)
-        print(f"memory_{edge}_ps = {(after_hit[edge] - nominal[edge]) * 1e12:.3f}", flush=True)
 
     # Share the moves among the workers, one folder and one ngspice each
     runs = []

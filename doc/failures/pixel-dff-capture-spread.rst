@@ -112,7 +112,97 @@ span 19 ps, so the flip-flops' own capture points still carry about half of the 
 At ss_085C_1v62 the worst sample is 28.4 ps. The row stays open with these two attempts
 recorded.
 
-The next attempts are a sensitivity run of the flip-flop that holds every device but one
-at its nominal parameters, to find the device that dominates its capture offset, larger
-devices there, and a lower spread of the detector path's delay, whose bias resistor
-dominates it and cannot grow within the 25 um pitch as drawn.
+The row stayed open after these two attempts.
+
+Last-read memory
+----------------
+
+A one-at-a-time run of the pixel (below) first gave capture points that jumped by about
+13 ps when a device that carries no signal, the quench switch, was moved by one sigma. The
+jump came from the slave's start. Every transient of a bench begins at an operating point,
+which leaves each slave latch at whichever state the solver reaches, and the slave's input
+gate read master_b, a node of the master loop. As the slave gate opened, the slave's old
+state kicked master_b while the master was still resolving. With the slave preset to a read
+of 1 the capture point at ss_000C_1v62 was 13.7 ps (opening) and 12.1 ps (closing) earlier
+than with it preset to a read of 0. In the edge searches of the window bench each transient
+left the slaves wherever its operating point put them, so single pixels' edges moved by
+that much against the others. This accounts for the outliers of the second sizing above
+and for most of the 42.3 ps of sample 7. In silicon the last read does the same, gate by
+gate.
+
+The slave is now fed from master through an inverter of its own (xisolaten, xisolatep in
+``spice/tg_dff.spice``, a fourteenth column of the drawn flip-flop), and q keeps its
+sense. The memory fell to 1.0 and 0.9 ps, and to 0.56 and 0.57 ps with the final sizes
+(rows capture_memory_open and capture_memory_close of ``bench/blocks/blocks.toml``). Every
+bench of the column, the core bench and the pixel capture bench now start each slave from a
+dark gate's read with an ``.ic``, so no capture depends on the run before it.
+
+Sizing for mismatch
+-------------------
+
+``bench/blocks/pixel_sensitivity.py`` moves one device at a time by its own threshold
+sigma (or a resistor by its resistance sigma), from the kit's mismatch coefficients and its
+drawn size, and bisects both capture points of the pixel capture fixture to 0.1 ps at
+ss_000C_1v62. Its sum of squares agreed with the 30-sample run of the pixel capture bench
+(5.9 and 5.5 ps against 5.5 and 5.1 ps). The largest moves, in ps per sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Isolated slave, first sizes
+     - Final sizes
+   * - xsensen (20/0.15 LVT, anode threshold)
+     - 2.38
+     - 2.38
+   * - xbiasres (bias resistor)
+     - 2.21, generic poly 2 x 26 um
+     - 1.15, high-resistance poly 2.85 x 4.41 um (head 0.90, body 0.71)
+   * - xm1n, opening flip-flop (master inverter)
+     - 2.20, 0.84 um
+     - 1.16, 1.68 um
+   * - xmin_p, opening flip-flop (master input gate)
+     - 1.93, 0.84 um
+     - 1.18, 1.68 um (xmin_n 1.26 um)
+   * - xclk1n, opening flip-flop (first clock inverter)
+     - 1.93, 0.64 um
+     - 1.18, 0.96 um (xclk1p 1.89 um)
+   * - xdetp (detector inverter)
+     - 1.84
+     - 2.02
+   * - xdriverp (detector buffer)
+     - 1.84
+     - 2.12
+   * - front end, sum of squares (open / close)
+     - 4.25 / 4.02
+     - 4.06 / 3.82
+   * - opening flip-flop, sum of squares
+     - 3.80
+     - 2.22
+
+The flip-flop terms of the last column come from a run made before the buffer's arming edge
+was widened (below), and the front-end terms from a run after it.
+
+Regular-threshold NMOS in the master inverter and the input gate were tried and made the
+input gate's PMOS the largest term (3.2 ps), with the master loop slower to decide. The
+wider devices take the flip-flop's clock pin from 2.4 to 3.3 fF, its setup at ss_000C_1v62
+from 32 to 53 ps and its clock-to-q from 213 to 228 ps (rows dff_setup and dff_clk_to_q of
+the pixel_dff bench, 80 and 250 ps). The wider input gates load det through both masters,
+which took the detector-low margin at ss_085C_1v62 from 0.41 to 0.35 ns. The buffer's
+arming edge was widened for it (xdrivern 1.0 to 1.6 um, xbufferp 1.0 to 1.2 um), which
+gave 0.50 ns but added about 0.3 ps per sigma to xdriverp through the heavier det_b. The
+detector inverter was not widened, because its gate area slows the sense node's rise
+through the 16 kohm pull-up and with it the detector-low margin.
+
+The 30-sample run of the pixel capture bench at ss_000C_1v62 now gives a photon lead sigma
+of 5.1 ps (opening) and 4.7 ps (closing), where it gave 6.0 and 7.4 ps before the slave was
+isolated. Rows photon_open_spread and photon_close_spread (4 ps) and capture_open_spread
+and capture_close_spread (2.6 and 2.2 ps against 2 ps) of the block bench still miss; the
+tree's stages in the bench's clock path add about 1.6 ps to each.
+
+Whole column
+------------
+
+In the window bench at ss_000C_1v62, samples 1 to 8 with the final flip-flop and bias
+resistor but the first buffer sizes, the collection window's skew was 12.1 to 21.5 ps, and
+17.9 ps in sample 7.
