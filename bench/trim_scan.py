@@ -10,13 +10,15 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from humgate.column import (EDGE_SETTLE, PIXELS, ROOT, TRIM_SUPPLY, TRIM_TEMPERATURE, Column,  # noqa: E402
+from humgate.column import (PIXELS, ROOT, TRIM_SUPPLY, TRIM_TEMPERATURE, Column,  # noqa: E402
                             corner_from_environment, fail, report, run_bench)
 from humgate.measure import spread  # noqa: E402
 
 # The codes bracket those that the window bench chooses over the corners and slow samples.
 SCAN_CODES = (12, 28)
 STEP_PS = 60
+# Scan photons sit 7.5 ps apart, so few come close enough to a capture point to need longer
+SCAN_SETTLE = 0.7e-9
 DARK_POINTS = 3
 EXTRA_POINTS = 6
 SCAN_LINE = re.compile(r"^code (\d+): rising (\S+) ps, falling (\S+) ps, width (\S+) ps")
@@ -37,12 +39,12 @@ def scan_delays(openings, closings, step=STEP_PS):
 def scan_point(column, trigger, closing, delay, step=STEP_PS):
     """Hits of one gate with pixel k's photon k/8 of a step after the scan delay.
 
-    The gate runs until EDGE_SETTLE after the last closing clock, and a hit is a pixel whose
-    flip-flops stored 01 by then.
+    The gate runs until SCAN_SETTLE after the last closing clock, or to the read-out time where a
+    flip-flop is still undecided then, and a hit is a pixel whose flip-flops stored 01.
     """
     photons = {(pixel, 0): trigger + (delay + pixel * step / len(PIXELS)) * 1e-12 for pixel in PIXELS}
     column.schedule(photons)
-    column.run(gates=1, stop=max(closing) + EDGE_SETTLE)
+    column.settled_run(max(closing) + SCAN_SETTLE, ("open", "close"))
     return sum(read == (False, True) for read in column.stored_reads())
 
 

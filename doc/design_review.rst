@@ -463,3 +463,55 @@ schematics.
        10 ohm and 1 kohm once the blocks are drawn.
      - Not built yet: the timing blocks are still schematics and the supply bench has no
        substrate path (``signoff/pending``).
+   * - M1
+     - The flip-flop remembers its last read. Fed from master_b, the slave's old state kicked
+       the master loop as the slave gate opened, and moved the capture point by 13.7 ps
+       (opening) and 12.1 ps (closing) at ss 0 C. The benches left each slave wherever the
+       operating point put it, so in sample 7 of ss 0 C half of the opening flip-flops started
+       high and half low.
+     - serious
+     - As P1. Every column bench, the core bench and the pixel capture bench preset each
+       slave to a dark gate's read, and each dark gate that places the clock edges checks
+       that it leaves the slaves there.
+     - Rows capture_memory_open and capture_memory_close of the pixel capture bench (1 ps at
+       every corner and in 30 samples at each slow corner): MEMORY_FIGURES.
+   * - M2
+     - The photon lead's own spread under mismatch (5.9 and 5.5 ps sigma at ss 0 C) leaves
+       the skew row without margin over 60 samples, even with the memory gone.
+     - serious
+     - A one-at-a-time budget of every device (``make sensitivity``,
+       ``doc/capture_budget.rst``) sized the flip-flop to 2.3 ps and moved the bias resistor
+       to high-resistance poly. The front end stays at 4.2 ps, over its 2.8 ps.
+     - Row skew_mismatch: SKEW_STATUS. Rows photon_open_spread and photon_close_spread of
+       the block bench miss their 4 ps (5.1 and 4.7 ps at ss 0 C).
+   * - M3
+     - The edge search read each flip-flop 0.7 ns after its clock, while a photon within 1 to
+       2 ps of the capture point leaves the master undecided for up to about 1 ns at ss 0 C,
+       and the output then shows the slave's old state.
+     - minor
+     - Each probe checks that the master and the slave of every flip-flop it reads stand
+       within 10% of a rail, and runs again to the read-out time, 5.5 ns after the trigger,
+       where one does not.
+     - ``Column.edge_reads``, with a unit test of the check (``tests/test_core.py``), in the
+       window, trim_scan and core benches.
+   * - M4
+     - The edge search accepted a read that contradicts another of the same pixel. With a
+       band of late reads 3 to 6 ps before a 10 ps edge, it returned the band's edge.
+     - minor
+     - The first probe is made at the estimates even where the shared pass has settled that
+       side, and any read early at or after a late read of the same pixel stops the search.
+     - ``tests/test_edges.py``: the banded stub and a read against the shared pass both
+       raise.
+   * - M5
+     - CI took 3340 s against the 30 minute aim, most of it in the 65 window runs of 16 to 25
+       whole-column transients.
+     - minor
+     - Not mended here. The isolated slave and the edge search's checks add work to each
+       run.
+     - ``.ci/run`` prints its wall time: CI_TIME.
+   * - M6
+     - The supply bench assumes ideal isolation between vss and vss_timing, while the
+       p-substrate joins them unless the timing blocks sit in a deep n-well.
+     - minor
+     - Not built yet. The bench is to bracket the substrate path at 10 ohm and 1 kohm.
+     - ``signoff/pending`` (substrate_path).

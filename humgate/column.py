@@ -20,7 +20,7 @@ DELAY_PROBE_LEAD = 100e-12
 DETECTOR_LOW_SHARE = 0.1
 DARK_STOP = TRIGGER_DELAY + 4.5e-9
 DELAY_PROBE_STOP = 0.5e-9
-EDGE_SETTLE = 0.7e-9
+EDGE_SETTLE = 1.2e-9
 EDGE_STEP = 2e-12
 EDGE_RESOLUTION = 1e-12
 SHARED_SPAN = 16e-12
@@ -257,6 +257,7 @@ class Column:
         print(f"{label}: dark gate for the clock edges", flush=True)
         self.schedule({})
         self.run(gates=1, stop=self.dark_stop)
+        self.check_presets()
         trigger = self.trigger_edge()
         opening, closing = self.clock_edges()
         armed = None
@@ -277,18 +278,32 @@ class Column:
         The flip-flop's own output is read, ahead of the pin's buffers, once the master and
         the slave of every pixel's flip-flop on that pin stand within 10% of a rail. The run
         stops EDGE_SETTLE after the last clock edge, and runs again to the read-out time when a
-        photon close to a capture point has left a master undecided by then.
+        photon within a picosecond or so of a capture point has left a master undecided.
         """
         flop = "close" if pin == "q_close" else "open"
         self.schedule({(pixel, 0): time for pixel, time in zip(PIXELS, times)})
-        self.run(gates=1, stop=max(clocks) + EDGE_SETTLE)
-        if not self.latches_settled(flop):
-            print(f"{flop} flip-flops unsettled {EDGE_SETTLE * 1e9:g} ns after the clock, run to the read-out time",
-                  flush=True)
-            self.run(gates=1, stop=self.trigger_time(0) + READ_AFTER_TRIGGER)
+        self.settled_run(max(clocks) + EDGE_SETTLE, (flop,))
+        return [stored[flop == "close"] for stored in self.stored_reads()]
+
+    def settled_run(self, stop, flops):
+        """One gate to stop, run again to the read-out time if a flip-flop of those named is undecided there."""
+        self.run(gates=1, stop=stop)
+        if all(self.latches_settled(flop) for flop in flops):
+            return
+        print(f"flip-flops unsettled at {stop * 1e9:.2f} ns, run to the read-out time", flush=True)
+        self.run(gates=1, stop=self.trigger_time(0) + READ_AFTER_TRIGGER)
+        for flop in flops:
             if not self.latches_settled(flop):
                 raise measure.MeasurementError(f"a {flop} flip-flop has not settled by the read-out time")
-        return [stored[flop == "close"] for stored in self.stored_reads()]
+
+    def check_presets(self):
+        """Fail unless the last run, a dark gate, left every slave where slave_presets starts it."""
+        for pixel in PIXELS:
+            for edge in ("open", "close"):
+                level = self.wave(probes(pixel, self.extracted)[f"slave_{edge}"])[-1] / self.supply
+                if level < 0.9:
+                    raise measure.MeasurementError(f"pixel {pixel}: a dark gate leaves the {edge} slave at "
+                                                   f"{level:.2f} of the supply, where its preset starts it high")
 
     def latches_settled(self, flop):
         """True where the master and the slave of every pixel's flip-flop on one edge end within 10% of a rail."""

@@ -159,3 +159,18 @@ def test_latches_settle_only_at_the_rails():
     column.waves["v(xdut.xcore.xpix5_xff_close_master)"] = [1.79, 0.95]
     assert column.latches_settled("open")
     assert not column.latches_settled("close")
+
+
+def test_a_dark_gate_must_leave_the_slaves_at_their_presets():
+    print("slaves after a dark gate against their presets")
+    column = Column.__new__(Column)
+    column.extracted = False
+    column.supply = 1.62
+    column.waves = {}
+    for pixel in range(8):
+        for edge in ("open", "close"):
+            column.waves[f"v(xdut.xcore.xpix{pixel}.xff_{edge}.slave)"] = [1.6, 1.62]
+    column.check_presets()
+    column.waves["v(xdut.xcore.xpix2.xff_open.slave)"] = [1.6, 0.01]
+    with pytest.raises(MeasurementError, match="pixel 2"):
+        column.check_presets()

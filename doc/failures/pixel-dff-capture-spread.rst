@@ -78,6 +78,7 @@ internal clock inverters (tclki10 varies by 6.3 ps against 4.7 ps at the
 clock pin). The capture_open_spread and capture_close_spread rows still
 miss their 2 ps.
 
+The figures of this section and the next predate the isolated slave of the sections below.
 In the whole column at ss_000C_1v62, with the drawn core extracted, the
 buffer moved the photon bench's photon_to_ff_ps from 333 ps to 430 ps, and
 the window bench gave the skews below. Samples 1 and 2 got worse, so the buffer alone
@@ -132,73 +133,44 @@ gate.
 
 The slave is now fed from master through an inverter of its own (xisolaten, xisolatep in
 ``spice/tg_dff.spice``, a fourteenth column of the drawn flip-flop), and q keeps its
-sense. The memory fell to 1.0 and 0.9 ps, and to 0.56 and 0.57 ps with the final sizes
-(rows capture_memory_open and capture_memory_close of ``bench/blocks/blocks.toml``). Every
-bench of the column, the core bench and the pixel capture bench now start each slave from a
-dark gate's read with an ``.ic``, so no capture depends on the run before it.
+sense. The memory fell to 1.0 and 0.9 ps at first sizes. The pixel capture bench now finds
+each photon lead with the slaves starting from a dark gate's read and from a read of 1 in
+the same run, and prints the difference (rows capture_memory_open and capture_memory_close
+of ``bench/blocks/blocks.toml``, 1 ps at every corner and in the slow samples): MEMORY_FIGURES.
+Every bench of the column and the core bench start each slave from a dark gate's read with
+an ``.ic``, so no capture depends on the run before it. Each dark gate that places the
+clock edges (``Column.locate_window``) checks that it leaves every slave where the preset
+starts it, and the bench fails otherwise.
 
 Sizing for mismatch
 -------------------
 
-``bench/blocks/pixel_sensitivity.py`` moves one device at a time by its own threshold
-sigma (or a resistor by its resistance sigma), from the kit's mismatch coefficients and its
-drawn size, and bisects both capture points of the pixel capture fixture to 0.1 ps at
-ss_000C_1v62. Its sum of squares agreed with the 30-sample run of the pixel capture bench
-(5.9 and 5.5 ps against 5.5 and 5.1 ps). The largest moves, in ps per sigma:
+``make sensitivity`` moves one device at a time by its own sigma and bisects both capture
+points at ss_000C_1v62 (``doc/capture_budget.rst`` gives every device before and after).
+The flip-flop's share came from its master input gate, master inverter and first clock
+inverter, and fell from 3.8 to 2.3 ps with those devices wider. The bias resistor moved from
+generic poly (1.7% sigma) to high-resistance poly 2.85 um wide (0.8%, mostly its head),
+which halved its term. Regular-threshold NMOS in the master inverter and the input gate
+were tried and made the input gate's PMOS the largest term (3.2 ps), with the master slower
+to decide. The wider devices take the flip-flop's clock pin from 2.4 to 3.3 fF, its setup
+at ss_000C_1v62 from 32 to 53 ps and its clock-to-q from 213 to 228 ps (rows dff_setup and
+dff_clk_to_q of the pixel_dff bench, 80 and 250 ps).
 
-.. list-table::
-   :header-rows: 1
+The wider input gates load det through both masters, and took the detector-low margin at
+ss_085C_1v62 from 0.41 to 0.35 ns. The buffer's arming edge was widened for it (xdrivern
+1.0 to 1.6 um), and its PMOS (xbufferp) from 1.0 to 2.6 um for the two crossings where the
+margin had been short since the buffer (ss_085C_1v62_rclow and fs_085C_1v62, 0.24 and
+0.25 ns before). Both cost the photon edge: the detector inverter and the buffer's PMOS
+now move it by 2.3 and 2.1 ps per sigma where they moved it by 1.8 ps. The front end's
+share is 4.2 ps, against 2.8 ps in the budget, and the anode threshold's LVT pull-down
+(2.4 ps) cannot grow without slowing the arming.
 
-   * - Device
-     - Isolated slave, first sizes
-     - Final sizes
-   * - xsensen (20/0.15 LVT, anode threshold)
-     - 2.38
-     - 2.38
-   * - xbiasres (bias resistor)
-     - 2.21, generic poly 2 x 26 um
-     - 1.15, high-resistance poly 2.85 x 4.41 um (head 0.90, body 0.71)
-   * - xm1n, opening flip-flop (master inverter)
-     - 2.20, 0.84 um
-     - 1.16, 1.68 um
-   * - xmin_p, opening flip-flop (master input gate)
-     - 1.93, 0.84 um
-     - 1.18, 1.68 um (xmin_n 1.26 um)
-   * - xclk1n, opening flip-flop (first clock inverter)
-     - 1.93, 0.64 um
-     - 1.18, 0.96 um (xclk1p 1.89 um)
-   * - xdetp (detector inverter)
-     - 1.84
-     - 2.02
-   * - xdriverp (detector buffer)
-     - 1.84
-     - 2.12
-   * - front end, sum of squares (open / close)
-     - 4.25 / 4.02
-     - 4.06 / 3.82
-   * - opening flip-flop, sum of squares
-     - 3.80
-     - 2.22
-
-The flip-flop terms of the last column come from a run made before the buffer's arming edge
-was widened (below), and the front-end terms from a run after it.
-
-Regular-threshold NMOS in the master inverter and the input gate were tried and made the
-input gate's PMOS the largest term (3.2 ps), with the master loop slower to decide. The
-wider devices take the flip-flop's clock pin from 2.4 to 3.3 fF, its setup at ss_000C_1v62
-from 32 to 53 ps and its clock-to-q from 213 to 228 ps (rows dff_setup and dff_clk_to_q of
-the pixel_dff bench, 80 and 250 ps). The wider input gates load det through both masters,
-which took the detector-low margin at ss_085C_1v62 from 0.41 to 0.35 ns. The buffer's
-arming edge was widened for it (xdrivern 1.0 to 1.6 um, xbufferp 1.0 to 1.2 um), which
-gave 0.50 ns but added about 0.3 ps per sigma to xdriverp through the heavier det_b. The
-detector inverter was not widened, because its gate area slows the sense node's rise
-through the 16 kohm pull-up and with it the detector-low margin.
-
-The 30-sample run of the pixel capture bench at ss_000C_1v62 now gives a photon lead sigma
-of 5.1 ps (opening) and 4.7 ps (closing), where it gave 6.0 and 7.4 ps before the slave was
-isolated. Rows photon_open_spread and photon_close_spread (4 ps) and capture_open_spread
-and capture_close_spread (2.6 and 2.2 ps against 2 ps) of the block bench still miss; the
-tree's stages in the bench's clock path add about 1.6 ps to each.
+In the 30-sample run of the pixel capture bench at ss_000C_1v62, before the buffer's PMOS
+was widened, the photon lead's sigma was 5.1 ps (opening) and 4.7 ps (closing), where it
+was 6.0 and 7.4 ps before the slave was isolated, and the capture offset's 2.6 and 2.2 ps.
+Rows photon_open_spread and photon_close_spread (4 ps) and capture_open_spread and
+capture_close_spread (2 ps) of the block bench still miss, and the bench's clock path adds
+about 1.6 ps to the first two.
 
 Whole column
 ------------
