@@ -19,8 +19,10 @@ def search(probe, estimates, step, resolution, probes=12, reach=None, seen=None)
     that has converged keeps a photon at the middle of its bracket, so every probe lights every
     pixel alike. seen gives one earlier (time, flag) read a pixel, or None, which bounds its
     bracket from the start. The first probe is at the estimates even where an earlier read has
-    settled that side, as a check, and a read that contradicts another of the same pixel, early
-    at or after a late one, stops the search. Returns one Bracket a pixel.
+    settled that side, as a check, and a read that contradicts another of the same pixel by more
+    than the resolution, early after a late one, stops the search. A pixel whose edge moves by
+    less with the other pixels' photons can read both ways at one time. Returns one Bracket a
+    pixel.
     """
     estimates = list(estimates)
     if not estimates:
@@ -44,9 +46,9 @@ def search(probe, estimates, step, resolution, probes=12, reach=None, seen=None)
         else:
             earliest_late[pixel] = time if earliest_late[pixel] is None else min(earliest_late[pixel], time)
         if (latest_early[pixel] is not None and earliest_late[pixel] is not None
-                and latest_early[pixel] >= earliest_late[pixel]):
-            raise EdgeSearchError(f"pixel {pixel}: read early at {latest_early[pixel]:g}, at or after a late "
-                                  f"read at {earliest_late[pixel]:g}")
+                and latest_early[pixel] - earliest_late[pixel] > limit):
+            raise EdgeSearchError(f"pixel {pixel}: read early at {latest_early[pixel]:g}, after a late read at "
+                                  f"{earliest_late[pixel]:g}")
 
     # start from the reads already made
     for pixel, read in enumerate(seen or [None] * len(estimates)):

@@ -139,7 +139,7 @@ def test_a_read_against_an_earlier_one_stops_the_search():
     def banded(times):
         return [not (4.0 <= time < 7.0) and time < 10.0 for time in times]
 
-    with pytest.raises(EdgeSearchError, match="pixel 0: read early at 8.5, at or after a late read at 5"):
+    with pytest.raises(EdgeSearchError, match="pixel 0: read early at 8.5, after a late read at 5"):
         search(banded, [8.5], 1.0, 0.25, seen=[(5.0, False)])
     # from an estimate beyond the band the same pixel finds its edge
     bracket, = search(banded, [9.0], 1.0, 0.25, seen=[(8.0, True)])
@@ -149,5 +149,21 @@ def test_a_read_against_an_earlier_one_stops_the_search():
 def test_a_read_against_the_shared_pass_stops_the_search():
     # the shared pass read pixel 0 early at 2 ps, and the search's look at 1 ps reads late
     print("a read that changes between two looks")
-    with pytest.raises(EdgeSearchError, match="pixel 0: read early at 2, at or after a late read at 1"):
+    with pytest.raises(EdgeSearchError, match="pixel 0: read early at 2, after a late read at 1"):
         search(lambda times: [time < 0.5 for time in times], [1.0], 1.0, 0.25, seen=[(2.0, True)])
+
+
+def test_reads_both_ways_within_the_resolution_pass():
+    # pixel 0's edge moves by 0.5 ps with the photons of the others, so it reads both ways
+    # about its edge once it has converged
+    print("a converged pixel that reads both ways at one time")
+    looks = []
+
+    def moving(times):
+        looks.append(list(times))
+        shift = 0.5 if len(looks) % 2 else 0.0
+        return [times[0] < 3.0 + shift, times[1] < 7.0]
+
+    brackets = search(moving, [0.0, 0.0], 1.0, 1.0)
+    assert brackets[0].early < 3.5 and brackets[0].late >= 3.0
+    assert brackets[1].early < 7.0 <= brackets[1].late
