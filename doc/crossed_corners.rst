@@ -318,5 +318,90 @@ run again.
 
 The narrowest margins are 0.24 ns at ss 85 C 1.62 V with low passives and 0.25 ns at fs
 85 C 1.62 V, against the 0.3 ns of row detector_low, where fs 85 C 1.62 V read 0.31 ns at
-50% and -0.03 ns at 10% before the detector path was strengthened. They stay open in
-``signoff/pending``.
+50% and -0.03 ns at 10% before the detector path was strengthened. They were open in
+``signoff/pending`` until the buffer was widened (below).
+
+The buffer widened
+------------------
+
+The flip-flop that forgets its last read (``doc/failures/pixel-dff-capture-spread.rst``)
+loads det through two wider input gates, and the buffer's arming edge was widened for it:
+xdrivern from 1.0 to 1.6 um and xbufferp from 1.0 to 2.6 um. The anode bench was run at all
+sixteen crossings with ``signoff sim bench/crossed/crossed.toml anode`` on 2026-12-21, on
+commit 2910662, with the core from its extracted layout. Rows anode_armed and detector_low
+hold at every crossing. The other benches of the configuration were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Armed, ns
+     - Detector low at 10%, ns
+     - Re-quench, ns
+   * - ff_085C_1v62
+     - 0.90
+     - 0.56
+     - 1.43
+   * - ss_000C_1v98
+     - 0.89
+     - 1.17
+     - 1.09
+   * - ss_000C_1v62_rclow
+     - 0.91
+     - 0.41
+     - 1.95
+   * - ss_085C_1v62_rclow
+     - 0.94
+     - 0.32
+     - 1.77
+   * - ff_000C_1v98_rchigh
+     - 0.91
+     - 1.33
+     - 0.91
+   * - ff_085C_1v98_rchigh
+     - 0.96
+     - 1.10
+     - 0.91
+   * - sf_000C_1v62
+     - 0.92
+     - 0.76
+     - 1.94
+   * - sf_085C_1v62
+     - 0.95
+     - 0.68
+     - 1.73
+   * - sf_000C_1v98
+     - 0.86
+     - 1.36
+     - 1.08
+   * - sf_085C_1v98
+     - 0.91
+     - 1.16
+     - 1.04
+   * - fs_000C_1v62
+     - 0.91
+     - 0.51
+     - 1.50
+   * - fs_085C_1v62
+     - 0.96
+     - 0.31
+     - 1.43
+   * - fs_000C_1v98
+     - 0.86
+     - 1.01
+     - 0.89
+   * - fs_085C_1v98
+     - 0.92
+     - 0.77
+     - 0.89
+   * - sf_000C_1v98_rchigh
+     - 0.94
+     - 1.56
+     - 1.08
+   * - fs_000C_1v98_rclow
+     - 0.78
+     - 0.89
+     - 0.89
+
+The narrowest margins are now 0.31 ns at fs 85 C 1.62 V, where the slow PMOS of
+the buffer raises det_b last, and 0.32 ns at ss 85 C 1.62 V with low passives.

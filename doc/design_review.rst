@@ -474,7 +474,8 @@ schematics.
        slave to a dark gate's read, and each dark gate that places the clock edges checks
        that it leaves the slaves there.
      - Rows capture_memory_open and capture_memory_close of the pixel capture bench (1 ps at
-       every corner and in 30 samples at each slow corner): MEMORY_FIGURES.
+       every corner and in 30 samples at each slow corner): 0.24 to 0.61 ps (opening) and 0.30 to 0.60 ps (closing) over the five corners without
+       mismatch.
    * - M2
      - The photon lead's own spread under mismatch (5.9 and 5.5 ps sigma at ss 0 C) leaves
        the skew row without margin over 60 samples, even with the memory gone.

@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from humgate.column import Column, Window, slave_presets
+from humgate.column import Column, Window, probes, slave_presets
 from humgate.measure import MeasurementError
 
 PATH = os.path.join(os.path.dirname(os.path.dirname(__file__)), "bench", "core.py")
@@ -144,16 +144,22 @@ def test_slave_presets_start_both_flip_flops_of_every_pixel():
     assert ".ic v(xdut.xcore.xpix7.xff_close.slave)=1.6" in lines
 
 
-def test_latches_settle_only_at_the_rails():
-    print("flip-flop latches at the end of a run")
+def latched_column(extracted, supply, master, slave):
+    """A column whose last run ended with every master and every slave at the levels given."""
     column = Column.__new__(Column)
-    column.extracted = True
-    column.supply = 1.8
+    column.extracted = extracted
+    column.supply = supply
     column.waves = {}
     for pixel in range(8):
-        for edge in ("open", "close"):
-            column.waves[f"v(xdut.xcore.xpix{pixel}_xff_{edge}_master)"] = [0.9, 1.79]
-            column.waves[f"v(xdut.xcore.xpix{pixel}_xff_{edge}_slave)"] = [0.9, 0.01]
+        for node, level in (("master", master), ("slave", slave)):
+            for edge in ("open", "close"):
+                column.waves[probes(pixel, extracted)[f"{node}_{edge}"]] = [supply / 2, level]
+    return column
+
+
+def test_latches_settle_only_at_the_rails():
+    print("flip-flop latches at the end of a run")
+    column = latched_column(True, 1.8, 1.79, 0.01)
     assert column.latches_settled("open") and column.latches_settled("close")
     # one master half-way at the end of the run
     column.waves["v(xdut.xcore.xpix5_xff_close_master)"] = [1.79, 0.95]
@@ -163,13 +169,7 @@ def test_latches_settle_only_at_the_rails():
 
 def test_a_dark_gate_must_leave_the_slaves_at_their_presets():
     print("slaves after a dark gate against their presets")
-    column = Column.__new__(Column)
-    column.extracted = False
-    column.supply = 1.62
-    column.waves = {}
-    for pixel in range(8):
-        for edge in ("open", "close"):
-            column.waves[f"v(xdut.xcore.xpix{pixel}.xff_{edge}.slave)"] = [1.6, 1.62]
+    column = latched_column(False, 1.62, 0.0, 1.62)
     column.check_presets()
     column.waves["v(xdut.xcore.xpix2.xff_open.slave)"] = [1.6, 0.01]
     with pytest.raises(MeasurementError, match="pixel 2"):

@@ -170,19 +170,25 @@ def read_log(log, pattern):
     return re.findall(pattern, text, re.MULTILINE)
 
 
+def edge_times(workdir, name, header, netlist, controls, label):
+    """Run a deck in the nominal folder and read the time that it echoes for each edge."""
+    process, log = run_deck(os.path.join(workdir, "nominal"), name, header, netlist,
+                            controls + ["quit", ".endc", ".end", ""])
+    if process.wait():
+        raise SystemExit(f"error: the {name} run failed")
+    found = {edge: float(value) for edge, value in read_log(log, rf"^{label} (\w+) (\S+)")}
+    if set(found) != {"open", "close"}:
+        raise SystemExit(f"error: the {name} run gave no {label} of both edges")
+    return found
+
+
 def nominal_capture(workdir, header, netlist):
     """Clock edges at the pins, then each edge's capture point without a moved device."""
     controls = [".control", "save v(vdd) v(photon) v(q_open) v(q_close) v(clk_open) v(clk_close)", "tran 10p 5n"]
     for edge in ("open", "close"):
         controls += [f"meas tran t{edge} when v(clk_{edge})=0.5*v(vdd)[0] rise=1",
                      f"echo \"clock {edge} $&t{edge}\""]
-    controls += ["quit", ".endc", ".end", ""]
-    process, log = run_deck(os.path.join(workdir, "nominal"), "clocks", header, netlist, controls)
-    if process.wait():
-        raise SystemExit("error: the clock run failed")
-    clocks = {edge: float(value) for edge, value in read_log(log, r"^clock (\w+) (\S+)")}
-    if set(clocks) != {"open", "close"}:
-        raise SystemExit("error: the clock edges were not found")
+    clocks = edge_times(workdir, "clocks", header, netlist, controls, "clock")
 
     # Search each edge from a photon 400 ps ahead of its clock, 150 ps either side
     controls = [".control", "save v(vdd) v(photon) v(q_open) v(q_close)"]
@@ -190,14 +196,7 @@ def nominal_capture(workdir, header, netlist):
         controls += bisect_lines(edge, clocks[edge] - 550e-12, clocks[edge] - 250e-12, 14,
                                  clocks[edge] + RESOLVE)
         controls.append(f"echo \"capture {edge} $&found\"")
-    controls += ["quit", ".endc", ".end", ""]
-    process, log = run_deck(os.path.join(workdir, "nominal"), "capture", header, netlist, controls)
-    if process.wait():
-        raise SystemExit("error: the capture run failed")
-    nominal = {edge: float(value) for edge, value in read_log(log, r"^capture (\w+) (\S+)")}
-    if set(nominal) != {"open", "close"}:
-        raise SystemExit("error: the capture points were not found")
-    return clocks, nominal
+    return clocks, edge_times(workdir, "capture", header, netlist, controls, "capture")
 
 
 def main():

@@ -22,19 +22,6 @@ The bias switch is small and resistive by design, following bias plan 3 of *Effe
 
 The column core (the eight pixels, their bias and quench lines and the two clock trees) is drawn in Magic from the kit's device generators and is simulated from its extracted layout. The timing blocks are still schematics with estimated wire loads. They return on a ground pin of their own, vss_timing, so that the arming discharge and the avalanche current, which return on vss, move the window little.
 
-## Getting started
-
-On a fresh machine with the tools below, these two commands do all the set-up:
-
-```
-make          # the whole column through four gates at the typical corner, with its 32 reads
-make test     # the Python tests, then signoff run on every configuration in signoff/
-```
-
-Both draw the column core first (`make layout`, which writes `build/layout/column_core.gds`). `make test` installs the Python packages in `requirements.txt`, runs the tests and then `signoff run` on `signoff/humgate.toml` and `signoff/column_core.toml`. CI (`.ci/run`) runs `make test` too, after it has printed the open items of `signoff/pending`, and prints the wall time.
-
-`make datasheet` runs the longer sweeps behind the datasheet's plots (the model at every corner, the photon collection sweep, one gate's waveforms and the layout picture) and writes them to `doc/`. It installs matplotlib for the plot scripts. `python3 -m humgate.trim_procedure` is the production trim command, described in the datasheet.
-
 ## Results
 
 The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit ef5bca2 on 2026-12-20, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. column_core ends in SIGNOFF PASS. humgate ends in SIGNOFF OPEN, with row skew_mismatch open (below). The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. Width, lead and skew are those of the collection window, found with photons at both edges of every pixel. `doc/datasheet.md` gives the same table with the typical figures and the curves.
@@ -68,39 +55,18 @@ The figures below come from `signoff run signoff/humgate.toml` and `signoff run 
 
 The drawn core passes Magic's and KLayout's DRC with no error and matches its schematic in LVS. It measures 78.0 x 225.0 um, 17,550 um2, and carries 1621 fF of extracted wiring capacitance. `doc/column_core_layout.png` shows it, rendered by `make doc/column_core_layout.png` from the GDS that `make layout` writes.
 
-The same run prints the figures that cover the design review (`doc/design_review.rst`):
+## Getting started
 
-| Figure | Bench | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
-|---|---|---|---|---|---|---|
-| Lift margin over the detector threshold, eight avalanches on one vex source (R1, F3), mV | photon | 303 | 274 | 346 | 218 | 307 |
-| Detector output at 10% of vdd before the clock opening, worst pixel (R2, W2), ns | anode | 0.87 | 0.64 | 0.46 | 1.01 | 0.82 |
-| Photon to flip-flop input, worst pixel (R3), ps | window | 308 | 431 | 381 | 277 | 255 |
-| Trim code chosen on the collection window at 27 C and 1.8 V (R7, F10) | window | 17 | 25 | 25 | 13 | 13 |
-| Trim code returned by the production procedure from scans (R8, S1, F7) | trim_scan | 17 | 25 | 25 | 13 | 13 |
-| Collection window less the clock-edge difference at the corner (F7, F10), ps | window | 12 | 16 | 13 | 3 | 10 |
-| Clock edge to output pin at 50%, worst (F1), ps | gate_cycle | 438 | 697 | 668 | 313 | 323 |
-| Clock edge to output pin at 10% or 90%, worst (F1), ps | gate_cycle | 521 | 776 | 756 | 398 | 405 |
-| Opening shift, every pixel firing as it arms, package leads (F2), ps | supply | 6.6 | 0.6 | 2.5 | 16.9 | 1.3 |
-| Closing shift, every pixel firing at the opening, package leads (W1), ps | supply | 4.2 | 1.3 | 3.2 | 7.1 | 4.8 |
-| Dark gate's edges, package leads against near-ideal (W1), ps | supply | 14.3 | 9.3 | 8.7 | 12.6 | 2.0 |
-| Reads correct through the package bounce, of 24 (W1) | supply | 24 | 24 | 24 | 24 | 24 |
-| Arming charge of the eight anodes per gate (W1), pC | supply | 5.82 | 5.21 | 5.23 | 6.42 | 6.58 |
-| Peak vss pin current of a dark gate, package leads (W1), mA | supply | 14.8 | 11.6 | 11.0 | 18.9 | 17.8 |
-| Largest excursion of vss, package leads (W1, B3), mV | supply | 162 | 125 | 119 | 243 | 226 |
-| Largest excursion of vss_timing, package leads (W1, B3), mV | supply | 92 | 63 | 58 | 142 | 127 |
-| Charge per detection (F3), pC | supply | 2.61 | 2.70 | 2.30 | 2.43 | 2.16 |
-| Peak avalanche current, all eight pixels (F3), mA | supply | 8.50 | 7.59 | 7.04 | 8.59 | 8.07 |
-| Slowest clock edge to pin of the photons stepped onto the closing capture point (F4), ps | photon | 745 | 1301 | 834 | 385 | 469 |
-| Resolution time constant fitted over photons 0.3 to 10 ps before capture (F4), ps | photon | 43 | 204 | 47 | 28 | 58 |
-| Edge jitter estimate, opening edge (F8), ps rms | model | 5.3 | 5.4 | 4.8 | 5.5 | 4.8 |
-| Walk of the collection window per 100 mV of vex (W5), ps | photon | 25.1 | 46.1 | 30.3 | 25.8 | 18.2 |
-| Re-quench, trigger fall to every anode within 10% of vex (W3), ns | anode | 1.29 | 1.92 | 1.74 | 0.89 | 0.89 |
+On a fresh machine with the tools below, these two commands do all the set-up:
 
-Before the window rows moved to the collection window, the same samples were judged on the clock pins. In this run the clock-pin skew of the slow samples is 9.0 ps at worst, and the collection window's skew 10.7 to 42.3 ps, over 30 ps in 5 of 60 samples. The collection window is 3 to 16 ps wider than the clock-edge difference at the corners, and the window bench trims on it, as the production procedure does. Over the 60 slow samples the chosen codes are 24 to 27, so at least two codes of headroom remain at the top of the range.
+```
+make          # the whole column through four gates at the typical corner, with its 32 reads
+make test     # the Python tests, then signoff run on every configuration in signoff/
+```
 
-Row skew_mismatch misses its limit in the slow samples. Each flip-flop's own capture point spreads with mismatch on top of the spread of the detector path's delay, and the opening edges of sample 7 at ss 0 C span 42.3 ps where its photon-to-flip-flop delays span 19 ps. A two-inverter buffer that gives both flip-flops a fast detector edge halved the flip-flops' share in the pixel capture bench, but not enough. `doc/failures/pixel-dff-capture-spread.rst` records the attempts, and the row stays in `signoff/pending`.
+Both draw the column core first (`make layout`, which writes `build/layout/column_core.gds`). `make test` installs the Python packages in `requirements.txt`, runs the tests and then `signoff run` on `signoff/humgate.toml` and `signoff/column_core.toml`. CI (`.ci/run`) runs `make test` too, after it has printed the open items of `signoff/pending`, and prints the wall time.
 
-The timing blocks now return on vss_timing, a ground pin of their own, so that the arming discharge and the avalanche current on vss move the window edges by 17 ps at most where they moved the opening by up to 58 ps. The package leads still move a dark gate's edges by up to 14.3 ps against near-ideal leads, over the 10 ps aim, because the arming discharge rings the leads while the lead_delay ramp runs (`doc/failures/timing-arming-ring.rst`).
+`make datasheet` runs the longer sweeps behind the datasheet's plots (the model at every corner, the photon collection sweep, one gate's waveforms and the layout picture) and writes them to `doc/`. It installs matplotlib for the plot scripts. `python3 -m humgate.trim_procedure` is the production trim command, described in the datasheet.
 
 ## Ports
 
@@ -130,7 +96,7 @@ The read time rests on these figures. The closing clock reaches the pixels at mo
 | `spice/` | One block a file: `pixel_frontend`, `tg_dff`, `pixel`, `column_core`, `bias_driver`, `lead_delay`, `window_delay`, `trim_bias`, and the top cell `humgate` with estimated wire loads |
 | `layout/` | The Magic scripts of the pixel cell and the column core |
 | `bench/` | The sign-off benches, the shared column fixture and the SPAD bench model `spad.spice` |
-| `bench/blocks/` | Block testbenches used while sizing each block (`make blocks`) |
+| `bench/blocks/` | Block testbenches used while sizing each block (`make blocks`), and the pixel's one-at-a-time mismatch budget (`make sensitivity`) |
 | `bench/crossed/` | The configuration of the crossed corners (`make crossed`) |
 | `bench/collection/` | The drawn core alone with the bias edge swept, and the collection model beside it (`make collection`) |
 | `bench/waveforms/` | One trimmed gate at tt for the datasheet's waveform plot (`make doc/gate_waveforms.png`) |
@@ -138,7 +104,7 @@ The read time rests on these figures. The closing clock reaches the pixels at mo
 | `humgate/` | The window model (`model.py`), the production trim procedure (`trim_procedure.py`), the edge-jitter estimate (`jitter.py`), the photon-collection model (`collection.py`), and the Python that the benches share: the ngspice session, the whole-column runs, the collection-window edge search (`edges.py`), waveform and supply measurements, the trim arithmetic and the flip-flop resolution fit |
 | `signoff/` | The sign-off configurations, the locked limits and the list of open items |
 | `tools/` | The datasheet's plots: layout picture, gate waveforms, model sweeps and the collection curve |
-| `doc/` | The datasheet with its plots, the design review table, the crossed corners and the notes on design failures |
+| `doc/` | The datasheet with its plots, the design review table, the crossed corners, the pixel's capture budget and the notes on design failures |
 | `tests/` | Tests of the Python code, their inputs in `tests/cases/` (the tester scans in `tests/cases/scans/`), and the planted faults |
 
 ## Tools
@@ -168,7 +134,9 @@ Every row of the specification is judged by `signoff run signoff/humgate.toml` a
 
 `signoff run signoff/column_core.toml` judges the drawn core alone: DRC in Magic and KLayout, LVS, capacitance extraction, and the row core_skew from the core bench, which drives the quench, bias and both window edges through 200 ohm into two-inverter drivers with 100 ps edges, with SPAD models on the anodes and 20 fF on each output, and finds both edges of every pixel's collection window with photons.
 
-The collection window is the range of photon times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at each pixel, and each flip-flop adds its own capture offset. The window, trim_scan and core benches find both edges of every pixel with photons (`humgate/edges.py`): the eight pixels' photons are first spread across an edge, where the count of early reads places the pixels' common offset, and each pixel then bisects its own edge to 1 ps, all eight in parallel in one ngspice session. The photon and gate-cycle benches place their photons from the clock edges and each pixel's detector delay in the same run.
+The collection window is the range of photon times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at each pixel, and each flip-flop adds its own capture offset. The window, trim_scan and core benches find both edges of every pixel with photons (`humgate/edges.py`): the eight pixels' photons are first spread across an edge, where the count of early reads places the pixels' common offset, and each pixel then bisects its own edge to 1 ps, all eight in parallel in one ngspice session. The shared pass places the offset in steps of its spacing, 4 ps for the trim's excess over the clock edges and 2 ps at the corner. A read that contradicts another of the same pixel by more than 1 ps stops the search, and every read waits until the master and the slave of each flip-flop read stand within 10% of a rail, running on to the read-out time where a photon close to a capture point has left one undecided. With identical pixels (no mismatch) the skew reads SKEW_NOMINAL at worst, which is the measure's resolution. The photon and gate-cycle benches place their photons from the clock edges and each pixel's detector delay in the same run.
+
+Every column bench and the core bench start each flip-flop's slave from a dark gate's read with an `.ic`, since an operating point can leave a latch anywhere, and each dark gate that places the clock edges checks that it leaves the slaves there.
 
 Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.25 to 2.39 ns, over 1.2 ns at every corner). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it (69.8 ps at tt_027C_1v80 against 25 ps, while the other corners stay under 25 ps). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
 

@@ -168,6 +168,22 @@ Every row of the specification and of the project's own, with its limit, its wor
 | dark_edge_shift (own, stretch) | at most 10 ps | 14.3 ps, missed | tt | extracted |
 | walk (own, stretch) | at most 15 ps | 46.1 ps, missed | ss 0 C | extracted |
 
+## Window skew
+
+Each pixel's collection window sits one photon lead ahead of its clock edges: the delay from the photon to the detector output at the flip-flops and the flip-flop's own capture offset. The skew across the eight pixels is therefore set by the spread of the photon lead under mismatch as much as by the clock trees. `doc/capture_budget.rst` gives every device's share at ss 0 C 1.62 V, from `make sensitivity`, and the devices that set it are sized for it:
+
+| Device | Role | Size (um) | Share at one sigma, opening / closing (ps) |
+|---|---|---|---|
+| xsensen | anode threshold, LVT pull-down | 20 / 0.15 | 2.38 / 2.48 |
+| xbiasres | bias resistor, high-resistance poly | 2.85 x 4.41 | 1.15 / 1.13 |
+| xdetp | detector inverter, photon edge | 1.5 / 0.15 | 2.30 / 2.20 |
+| xdriverp | detector buffer, rising det | 3.5 / 0.15 | 2.11 / 1.65 |
+| xm1n | master forward inverter, LVT | 1.68 / 0.15 | 1.26 / 0.98 |
+| xmin_p, xmin_n | master input gate | 1.68 and 1.26 / 0.15 | 1.18 and 0.51 / 0.99 and 0.33 |
+| xclk1n, xclk1p | first clock inverter | 0.96 and 1.89 / 0.15 | 1.18 / 1.27 |
+
+The flip-flop's slave takes the master through an inverter of its own, so the capture point does not depend on the last read: it moves by at most 0.61 ps between a slave left by a read of 1 and one left by a dark gate, over the five corners (rows capture_memory_open and capture_memory_close of the pixel capture bench). Without that inverter it moved by 13.7 ps at ss 0 C 1.62 V.
+
 ## Power
 
 The column draws 65.8 uW at tt, 27 C and 1.8 V with a 1 MHz gate rate and no photons, the 9 uW of the reference current included, against the 100 uW of the specification. The largest share is the lead_delay ramp's mirror leg, 19 uA that flow continuously so that the reference node is never kicked. Each gate discharges the eight anodes through vss, 5.2 to 6.6 pC, and each detection adds 2.2 to 2.7 pC from the SPAD's excess-bias supply through vss. All eight pixels firing at once draw up to 8.6 mA.
