@@ -250,7 +250,10 @@ Collection window, supplies and repairs
 
 A review of the landed column, of its waveforms at three corners and of the plan beyond the
 specification added the rows below. The B rows are the plan's own review of that part
-(B1 to B5), with the test or run that now covers each. Unless a row says otherwise, its
+(B1 to B5), with the test or run that now covers each. The P rows are the review of the
+isolated slave, the skew budget and the timing ground, and the M rows the review of the sign-off
+in which the skew missed. The P and M rows, and F9, take their figures from the same run of
+``.ci/run`` on a clean clone of commit 164352d of 2026-12-21. Unless a row says otherwise, its
 figures come from ``signoff run signoff/humgate.toml`` and ``signoff run
 signoff/column_core.toml`` in ``.ci/run`` on a clean clone of commit ef5bca2 of 2026-12-20,
 with column_core simulated from its extracted layout and the timing blocks from their
@@ -284,10 +287,11 @@ schematics.
        spread, from 6.8 and 7.3 ps to 3.0 and 4.1 ps sigma at ss 0 C, at about 100 ps of
        photon-to-flip-flop delay (``doc/failures/pixel-dff-capture-spread.rst``).
      - ``window.skew_ps`` (rows skew and skew_mismatch), ``core.skew_ps`` (row core_skew)
-       and ``trim_scan.width_ps``. Nominal skew 2.0 ps at worst, within the 1 ps resolution, and
-       the drawn core alone 1.7 ps (1 ps resolution). Over the slow samples the collection window's skew is
-       10.7 to 42.3 ps, over 30 ps in 5 of 60 samples, against 9.0 ps between the clock pins of the same runs, so row
-       skew_mismatch is missed and stays open.
+       and ``trim_scan.width_ps``. On commit ef5bca2 the collection window's skew over the
+       slow samples was 10.7 to 42.3 ps, over 30 ps in 5 of 60 samples, against 9.0 ps
+       between the clock pins. With the flip-flop of P1 and M1 and the sizes of M2 it is
+       6.3 to 26.8 ps, against 9.4 ps between the clock pins, and 3.0 ps at worst with
+       identical pixels, which is the measure's resolution. Met.
    * - F10
      - Width was taken as the difference of the clock edges. The window that photons see is
        20 to 30 ps wider, so the worst mismatch sample read near 705 ps rather than 676 ps.
@@ -428,7 +432,7 @@ schematics.
        slave with master_b's sense and q is unchanged. It keeps the slave's old state off
        the master loop, which moved the capture point by 13.7 ps (opening) and 12.1 ps
        (closing) with the last read at ss 0 C (``doc/failures/pixel-dff-capture-spread.rst``).
-     - Rows photon_read, main_typical and main_corners, PHOTON_READ_STATUS. The capture
+     - Rows photon_read, main_typical and main_corners, met at every corner (16, 32 and 32 reads). The capture
        memory is 0.56 and 0.57 ps at ss 0 C (rows capture_memory_open and
        capture_memory_close of ``bench/blocks/blocks.toml``, against the 1 ps budget).
    * - P2
@@ -442,7 +446,8 @@ schematics.
        front end's from 4.3 to 4.1 ps sigma at ss 0 C. The front end stays over its 2.8 ps,
        mostly in the anode threshold's LVT pull-down (2.4 ps), which cannot grow without
        slowing the arming.
-     - Rows skew, core_skew and skew_mismatch, SKEW_STATUS.
+     - Rows skew, core_skew and skew_mismatch, met: 3.0 ps with identical pixels, 2.0 ps on the
+       drawn core alone and 26.8 ps at worst over the 60 slow samples (ss 0 C sample 12).
    * - P3
      - The isolating inverter took clock-to-q from 246 to 288 ps against the 250 ps budget.
      - minor
@@ -483,7 +488,8 @@ schematics.
      - A one-at-a-time budget of every device (``make sensitivity``,
        ``doc/capture_budget.rst``) sized the flip-flop to 2.3 ps and moved the bias resistor
        to high-resistance poly. The front end stays at 4.2 ps, over its 2.8 ps.
-     - Row skew_mismatch: SKEW_STATUS. Rows photon_open_spread and photon_close_spread of
+     - Row skew_mismatch, met: 7.6 to 26.8 ps at ss 0 C and 6.3 to 21.4 ps at ss 85 C, with
+       four samples over 22.5 ps. Rows photon_open_spread and photon_close_spread of
        the block bench miss their 4 ps (5.1 and 4.7 ps at ss 0 C).
    * - M3
      - The edge search read each flip-flop 0.7 ns after its clock, while a photon within 1 to
@@ -509,10 +515,188 @@ schematics.
      - minor
      - Not mended here. The isolated slave and the edge search's checks add work to each
        run.
-     - ``.ci/run`` prints its wall time: CI_TIME.
+     - ``.ci/run`` prints its wall time: 3757 s on 8 cores, 3157 s of it the spec check of
+       humgate, where the 65 window runs took 1337 transients of 12.8 s. Open.
    * - M6
      - The supply bench assumes ideal isolation between vss and vss_timing, while the
        p-substrate joins them unless the timing blocks sit in a deep n-well.
      - minor
      - Not built yet. The bench is to bracket the substrate path at 10 ohm and 1 kohm.
      - ``signoff/pending`` (substrate_path).
+
+Figures of the review rows
+--------------------------
+
+The run behind the P and M rows prints the figures below, which cover the rows named in
+parentheses. Each is the worst over the eight pixels at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - tt 27 C 1.80 V
+     - ss 0 C 1.62 V
+     - ss 85 C 1.62 V
+     - ff 0 C 1.98 V
+     - ff 85 C 1.98 V
+   * - Lift margin over the detector threshold, eight avalanches on one vex source (R1, F3), mV
+     - photon
+     - 303
+     - 269
+     - 330
+     - 220
+     - 297
+   * - Detector output at 10% of vdd before the clock opening, worst pixel (R2, W2), ns
+     - anode
+     - 0.91
+     - 0.70
+     - 0.55
+     - 1.04
+     - 0.87
+   * - Photon to flip-flop input, worst pixel (R3), ps
+     - window
+     - 340
+     - 479
+     - 429
+     - 303
+     - 284
+   * - Trim code chosen on the collection window at 27 C and 1.8 V (R7, F10)
+     - window
+     - 17
+     - 26
+     - 26
+     - 13
+     - 13
+   * - Trim code returned by the production procedure from scans (R8, S1, F7)
+     - trim_scan
+     - 18
+     - 25
+     - 25
+     - 13
+     - 13
+   * - Collection window less the clock-edge difference at the corner (F7, F10), ps
+     - window
+     - 21
+     - 28
+     - 25
+     - 19
+     - 17
+   * - Clock edge to output pin at 50%, worst (F1), ps
+     - gate_cycle
+     - 451
+     - 734
+     - 691
+     - 319
+     - 328
+   * - Clock edge to output pin at 10% or 90%, worst (F1), ps
+     - gate_cycle
+     - 531
+     - 811
+     - 780
+     - 403
+     - 410
+   * - Opening shift, every pixel firing as it arms, package leads (F2), ps
+     - supply
+     - 6.5
+     - 0.7
+     - 0.8
+     - 21.9
+     - 7.0
+   * - Closing shift, every pixel firing at the opening, package leads (W1), ps
+     - supply
+     - 5.3
+     - 2.5
+     - 3.4
+     - 7.8
+     - 7.7
+   * - Dark gate's edges, package leads against near-ideal (W1), ps
+     - supply
+     - 13.3
+     - 9.2
+     - 6.1
+     - 16.6
+     - 4.9
+   * - Reads correct through the package bounce, of 24 (W1)
+     - supply
+     - 24
+     - 24
+     - 24
+     - 24
+     - 24
+   * - Arming charge of the eight anodes per gate (W1), pC
+     - supply
+     - 5.97
+     - 5.40
+     - 5.43
+     - 6.35
+     - 6.51
+   * - Largest excursion of vss, package leads (W1, B3), mV
+     - supply
+     - 158
+     - 118
+     - 115
+     - 232
+     - 218
+   * - Largest excursion of vss_timing, package leads (W1, B3), mV
+     - supply
+     - 91
+     - 59
+     - 58
+     - 141
+     - 130
+   * - Charge per detection (F3), pC
+     - supply
+     - 2.60
+     - 2.73
+     - 2.39
+     - 2.40
+     - 2.19
+   * - Peak avalanche current, all eight pixels (F3), mA
+     - supply
+     - 8.49
+     - 7.65
+     - 7.25
+     - 8.53
+     - 8.17
+   * - Slowest clock edge to pin of the photons stepped onto the closing capture point (F4), ps
+     - photon
+     - 768
+     - 1498
+     - 836
+     - 516
+     - 456
+   * - Resolution time constant fitted over photons 0.3 to 10 ps before capture (F4), ps
+     - photon
+     - 45
+     - 126
+     - 23
+     - 58
+     - 24
+   * - Edge jitter estimate, opening edge (F8), ps rms
+     - model
+     - 5.3
+     - 5.4
+     - 4.8
+     - 5.5
+     - 4.8
+   * - Walk of the collection window per 100 mV of vex (W5), ps
+     - photon
+     - 24.5
+     - 48.3
+     - 32.7
+     - 27.4
+     - 19.5
+   * - Re-quench, trigger fall to every anode within 10% of vex (W3), ns
+     - anode
+     - 1.31
+     - 1.95
+     - 1.77
+     - 0.90
+     - 0.91
+
+The trim code of the production procedure differs from the window bench's by one at tt and
+at both slow corners, where both predicted widths lie within a few picoseconds of half a
+code step from 600 ps. The opening shift at ff 0 C grew from 16.9 to 21.9 ps and the dark
+gate's edges from 12.6 to 16.6 ps against ef5bca2. Which of the pixel's changes moved them
+was not run down.

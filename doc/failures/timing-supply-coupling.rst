@@ -38,9 +38,10 @@ lead_delay, window_delay and trim_bias now return on a pin of their own, vss_tim
 their NMOS bodies, and the avalanche current and the arming discharge stay on vss with the
 core and the bias driver. The supply testbench (bench/supply.py) puts 1 ohm, 1 nH and 1 pF
 of pad capacitance on each of vdd, vss and vss_timing, fires every pixel as its anode arms,
-and then every pixel 50 ps inside the collection window. The opening shift is now 3.0 to
-11.8 ps and the closing shift 2.5 to 5.8 ps over the five corners, and every read is
-correct.
+and then every pixel 50 ps inside the collection window. In the first runs of that bench
+the opening shift was 3.0 to 11.8 ps and the closing shift 2.5 to 5.8 ps over the five
+corners. In ``.ci/run`` on commit 164352d of 2026-12-21 they are 0.7 to 21.9 ps (ff 0 C)
+and 2.5 to 7.8 ps, against the aim of 30 ps, and every read is correct.
 
 The first version of the testbench placed the photons of the closing-shift gate 30 ps
 inside the window. At ss_085C_1v62 they read 11 in every pixel, also with near-ideal leads,

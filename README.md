@@ -24,36 +24,38 @@ The column core (the eight pixels, their bias and quench lines and the two clock
 
 ## Results
 
-The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit ef5bca2 on 2026-12-20, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. column_core ends in SIGNOFF PASS. humgate ends in SIGNOFF OPEN, with row skew_mismatch open (below). The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. Width, lead and skew are those of the collection window, found with photons at both edges of every pixel. `doc/datasheet.md` gives the same table with the typical figures and the curves.
+The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 164352d on 2026-12-21, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. Both configurations end in SIGNOFF PASS, with the stretch rows dark_edge_shift and walk printed as missed. The commits after 164352d change documents, plots, the block bench `bench/blocks/pixel_sensitivity.py` and helpers of the Python tests, which pass on them. The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. Width, lead and skew are those of the collection window, found with photons at both edges of every pixel. `doc/datasheet.md` gives the same table with the typical figures and the curves.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| anode_armed | at most 1.2 ns | 1.105 ns | ss_085C_1v62 | met, extracted core |
+| anode_armed | at most 1.2 ns | 1.084 ns | ss_085C_1v62 | met, extracted core |
 | photon_read | at least 16 reads | 16 | every corner | met, extracted core |
-| window_width | 480 to 720 ps | 593.2 to 650.8 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
-| window_width_mismatch | 480 to 720 ps | 590.2 to 680.1 ps | ss_000C_1v62 sample 13, ss_085C_1v62 sample 25 | met, extracted core |
-| lead | 1.5 to 3.3 ns | 1.838 to 2.512 ns | ff_085C_1v98, ss_000C_1v62 | met, extracted core |
-| skew | at most 30 ps | 2.0 ps | ss_085C_1v62 | met, extracted core (1 ps resolution) |
-| skew_mismatch | at most 30 ps | 42.3 ps | ss_000C_1v62 sample 7 | missed, open in `signoff/pending` |
-| core_skew | at most 30 ps | 1.7 ps (1 ps resolution) | ff_085C_1v98 | met, drawn core alone |
-| power | at most 100 uW | 65.8 uW | tt_027C_1v80 | met, extracted core |
+| window_width | 480 to 720 ps | 602.1 to 656.9 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
+| window_width_mismatch | 480 to 720 ps | 608.7 to 677.5 ps | ss_000C_1v62 sample 17, ss_085C_1v62 sample 25 | met, extracted core |
+| lead | 1.5 to 3.3 ns | 1.807 to 2.447 ns | ff_085C_1v98, ss_000C_1v62 | met, extracted core |
+| skew | at most 30 ps | 3.0 ps | ff_000C_1v98 | met, extracted core, identical pixels |
+| skew_mismatch | at most 30 ps | 26.8 ps | ss_000C_1v62 sample 12 | met, extracted core |
+| core_skew | at most 30 ps | 2.0 ps | ff_000C_1v98 | met, drawn core alone |
+| power | at most 100 uW | 66.8 uW | tt_027C_1v80 | met, extracted core |
 | main_typical | 32 reads | 32 | tt_027C_1v80 | met, extracted core |
 | main_corners | 32 reads | 32 | every corner | met, extracted core |
-| model_agreement | at most 25 ps | 3.3 ps | ff_085C_1v98 | met, model against the extracted core |
-| trim_procedure | 480 to 720 ps | 593.1 to 650.3 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
+| model_agreement | at most 25 ps | 4.2 ps | ff_085C_1v98 | met, model against the extracted core |
+| trim_procedure | 480 to 720 ps | 591.1 to 661.0 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
 | model_yield (stretch) | at least 99.7% | 100% | both slow corners | met, model |
 | edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff_000C_1v98 | met, estimate from .noise |
-| detector_low (own) | at least 0.3 ns | 0.46 ns | ss_085C_1v62 | met, extracted core |
-| detector_low_mismatch (own) | at least 0.3 ns | 0.34 ns | ss_085C_1v62 sample 17 | met, extracted core |
-| trim_headroom (own) | at most code 29 | 25 | both slow corners | met, extracted core |
-| trim_headroom_mismatch (own) | at most code 29 | 27 | ss_085C_1v62 sample 6 | met, extracted core |
+| detector_low (own) | at least 0.3 ns | 0.55 ns | ss_085C_1v62 | met, extracted core |
+| detector_low_mismatch (own) | at least 0.3 ns | 0.40 ns | ss_085C_1v62 sample 17 | met, extracted core |
+| trim_headroom (own) | at most code 29 | 26 | both slow corners | met, extracted core |
+| trim_headroom_mismatch (own) | at most code 29 | 28 | ss_000C_1v62 sample 14 | met, extracted core |
 | bounce_reads (own) | 24 reads | 24 | every corner | met, extracted core |
-| opening_shift (own, stretch) | at most 30 ps | 16.9 ps | ff_000C_1v98 | met, extracted core |
-| closing_shift (own, stretch) | at most 30 ps | 7.1 ps | ff_000C_1v98 | met, extracted core |
-| dark_edge_shift (own, stretch) | at most 10 ps | 14.3 ps | tt_027C_1v80 | missed, open |
-| walk (own, stretch) | at most 15 ps | 46.1 ps | ss_000C_1v62 | missed, open |
+| opening_shift (own, stretch) | at most 30 ps | 21.9 ps | ff_000C_1v98 | met, extracted core |
+| closing_shift (own, stretch) | at most 30 ps | 7.8 ps | ff_000C_1v98 | met, extracted core |
+| dark_edge_shift (own, stretch) | at most 10 ps | 16.6 ps | ff_000C_1v98 | missed, open |
+| walk (own, stretch) | at most 15 ps | 48.3 ps | ss_000C_1v62 | missed, open |
 
-The drawn core passes Magic's and KLayout's DRC with no error and matches its schematic in LVS. It measures 78.0 x 225.0 um, 17,550 um2, and carries 1621 fF of extracted wiring capacitance. `doc/column_core_layout.png` shows it, rendered by `make doc/column_core_layout.png` from the GDS that `make layout` writes.
+The skew of the collection window under mismatch is 7.6 to 26.8 ps over the 30 samples at ss 0 C and 6.3 to 21.4 ps at ss 85 C, where the clock pins of the same runs spread by 9.4 ps at worst. It missed its row at 42.3 ps before the flip-flop stopped remembering its last read and the pixel was sized from a one-at-a-time mismatch budget (`doc/failures/pixel-dff-capture-spread.rst`, `doc/capture_budget.rst`). Four samples at ss 0 C lie over 22.5 ps, because the detector path's spread, 4.2 ps sigma, is still over its budget of 2.8 ps.
+
+The drawn core passes Magic's and KLayout's DRC with no error and matches its schematic in LVS. It measures 79.3 x 225.0 um, 17,842 um2, and carries 1710 fF of extracted wiring capacitance. `doc/column_core_layout.png` shows it, rendered by `make doc/column_core_layout.png` from the GDS that `make layout` writes.
 
 ## Getting started
 
@@ -83,11 +85,11 @@ Both draw the column core first (`make layout`, which writes `build/layout/colum
 
 A pixel reads 00 with no photon or with a photon after the window, 01 with a photon inside the window, and 11 with a photon between arming and the opening. Read the outputs from 6 ns after the trigger's rising edge until the next trigger.
 
-The read time rests on these figures. The closing clock reaches the pixels at most about 3.56 ns after the trigger (ss 0 C: collection window opening 2.51 ns, photon-to-flip-flop delay 0.43 ns, width 0.62 ns). A photon that lands close to the closing flip-flop's capture point leaves it metastable for a while, and the slowest of the photons that the photon bench steps to within about 0.02 ps of that point reached the pin 1.30 ns after the clock at ss 0 C. A read at 6 ns leaves about 1.1 ns beyond that, about five of the time constants fitted there. The fit comes from a transient of the whole column, which resolves such delays only coarsely, so treat it as an estimate. Hold the trigger low for at least 2 ns, since the slowest anode takes 1.92 ns from the trigger's fall to return within 10% of vex (ss 0 C).
+The read time rests on these figures. The closing clock reaches the pixels at most about 3.55 ns after the trigger (ss 0 C: collection window opening 2.45 ns, photon-to-flip-flop delay 0.48 ns, width 0.63 ns). A photon that lands close to the closing flip-flop's capture point leaves it metastable for a while, and the slowest of the photons that the photon bench steps to within about 0.02 ps of that point reached the pin 1.50 ns after the clock at ss 0 C. A read at 6 ns leaves about 0.95 ns beyond that, about seven of the 126 ps time constants fitted there. The fit comes from a transient of the whole column, which resolves such delays only coarsely, so treat it as an estimate. Hold the trigger low for at least 2 ns, since the slowest anode takes 1.95 ns from the trigger's fall to return within 10% of vex (ss 0 C).
 
 ## Layout
 
-`layout/column_core.tcl` draws the core and `layout/pixel.tcl` the pixel cell that it steps eight times at the 25 um pitch. Both place the kit's device generators and paint their own wires, and `make layout` runs them in Magic. The two clock trees run in a channel left of the pixels, the close tree a mirror of the open tree about the column's middle, with a shield of vss metal between their long runs. Every leaf wire carries 3.97 fF of extracted capacitance, within 0.003 fF of the others. The vss strap is 4 um of metal4 from every pixel to the port, since it carries the avalanche return of all eight pixels.
+`layout/column_core.tcl` draws the core and `layout/pixel.tcl` the pixel cell that it steps eight times at the 25 um pitch. Both place the kit's device generators and paint their own wires, and `make layout` runs them in Magic. The two clock trees run in a channel left of the pixels, the close tree a mirror of the open tree about the column's middle, with a shield of vss metal between their long runs. Every leaf wire carries 3.96 fF of extracted capacitance, within 0.003 fF of the others. The vss strap is 4 um of metal4 from every pixel to the port, since it carries the avalanche return of all eight pixels.
 
 ## Files
 
@@ -134,7 +136,7 @@ Every row of the specification is judged by `signoff run signoff/humgate.toml` a
 
 `signoff run signoff/column_core.toml` judges the drawn core alone: DRC in Magic and KLayout, LVS, capacitance extraction, and the row core_skew from the core bench, which drives the quench, bias and both window edges through 200 ohm into two-inverter drivers with 100 ps edges, with SPAD models on the anodes and 20 fF on each output, and finds both edges of every pixel's collection window with photons.
 
-The collection window is the range of photon times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at each pixel, and each flip-flop adds its own capture offset. The window, trim_scan and core benches find both edges of every pixel with photons (`humgate/edges.py`): the eight pixels' photons are first spread across an edge, where the count of early reads places the pixels' common offset, and each pixel then bisects its own edge to 1 ps, all eight in parallel in one ngspice session. The shared pass places the offset in steps of its spacing, 4 ps for the trim's excess over the clock edges and 2 ps at the corner. A read that contradicts another of the same pixel by more than 1 ps stops the search, and every read waits until the master and the slave of each flip-flop read stand within 10% of a rail, running on to the read-out time where a photon close to a capture point has left one undecided. With identical pixels (no mismatch) the skew reads SKEW_NOMINAL at worst, which is the measure's resolution. The photon and gate-cycle benches place their photons from the clock edges and each pixel's detector delay in the same run.
+The collection window is the range of photon times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at each pixel, and each flip-flop adds its own capture offset. The window, trim_scan and core benches find both edges of every pixel with photons (`humgate/edges.py`): the eight pixels' photons are first spread across an edge, where the count of early reads places the pixels' common offset, and each pixel then bisects its own edge to 1 ps, all eight in parallel in one ngspice session. The shared pass places the offset in steps of its spacing, 4 ps for the trim's excess over the clock edges and 2 ps at the corner. A read that contradicts another of the same pixel by more than 1 ps stops the search, and every read waits until the master and the slave of each flip-flop read stand within 10% of a rail, running on to the read-out time where a photon close to a capture point has left one undecided. With identical pixels (no mismatch) the skew reads 0.2 to 3.0 ps over the five corners, which is the measure's resolution. The photon and gate-cycle benches place their photons from the clock edges and each pixel's detector delay in the same run.
 
 Every column bench and the core bench start each flip-flop's slave from a dark gate's read with an `.ic`, since an operating point can leave a latch anywhere, and each dark gate that places the clock edges checks that it leaves the slaves there.
 
@@ -142,4 +144,4 @@ Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` dra
 
 `make crossed` runs the column and block benches at sixteen crossings of process, supply, temperature and passives that the specification's ranges allow, and `doc/crossed_corners.rst` records the result.
 
-In the CI run behind the results table, `.ci/run` took 3159 s of wall time on 8 cores, of which the spec check of `signoff/humgate.toml` took 2571 s and its two faults 417 s, and `signoff/column_core.toml` 148 s. This is over the 30 minute aim. The window bench's 60 slow mismatch samples take most of it: each finds 16 collection-window edges to 1 ps with 18 to 25 whole-column transients, where the clock-pin measure took 5. The longest single runs are the trim scans (46 to 50 transients each) and the window samples, about 4 to 5 minutes each on a loaded machine.
+In the CI run behind the results table, `.ci/run` took 3757 s of wall time on 8 cores, of which the spec check of `signoff/humgate.toml` took 3157 s and its two faults 415 s, and `signoff/column_core.toml` about 185 s. This is over the 30 minute aim. The window bench's 65 runs take most of it: together 1337 whole-column transients (14 to 28 a run) at 12.8 s each, 17,170 s of CPU. Each finds 16 collection-window edges to 1 ps, and 125 of its probes ran on to the read-out time because a flip-flop was still undecided 1.2 ns after its clock. The longest single runs are the trim scans (46 to 50 transients each) and the window samples, 4 to 6 minutes each.

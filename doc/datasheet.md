@@ -34,7 +34,7 @@ The lead_delay block is a MIM ramp discharged by a mirror of the reference, and 
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V. vss returns the core, the bias driver, the arming discharge of the eight anodes (5.2 to 6.6 pC a gate, up to 19 mA at the pin) and the avalanche current (2.2 to 2.7 pC a detection, up to 8.6 mA with all eight pixels firing) |
+| vdd, vss | supply | 1.62 V to 1.98 V. vss returns the core, the bias driver, the arming discharge of the eight anodes (5.4 to 6.5 pC a gate, up to 19 mA at the pin) and the avalanche current (2.2 to 2.7 pC a detection, up to 8.5 mA with all eight pixels firing) |
 | vss_timing | supply | Ground of the timing blocks (lead_delay, window_delay and trim_bias) and of their NMOS bodies. It carries only their own current, up to 3 mA. Bond it to a pin of its own and join it to vss on the board |
 | trigger | input | A rising edge starts a gate. High for 20 ns typical, 8 ns to 500 ns allowed. The falling edge quenches every pixel again |
 | iref | input | 5 uA reference current sunk by the column into a diode-connected NMOS |
@@ -65,15 +65,15 @@ All times run from the 50% point of the trigger at its pin. The figures below co
 
 | Event | Typical | Range over the corners | Bench |
 |---|---|---|---|
-| Anode within 10% of full excess bias (armed), slowest pixel | 0.86 ns | 0.74 to 1.10 ns | anode |
-| Detector output at 10% of vdd, ahead of the opening clock | 0.87 ns | 0.46 to 1.01 ns | anode |
-| Collection window opens (window lead) | 2.15 ns | 1.84 to 2.51 ns | window |
-| Photon to detector output at the flip-flops | 308 ps | 254 to 431 ps | window |
-| Collection window width after trim | 594 ps | 593 to 651 ps | window |
-| Clock edge to output pin, 10% or 90% | 521 ps | 398 to 776 ps | gate_cycle |
-| Trigger fall to every anode back within 10% of vex (re-quench) | 1.29 ns | 0.89 to 1.92 ns | anode |
+| Anode within 10% of full excess bias (armed), slowest pixel | 0.87 ns | 0.75 to 1.08 ns | anode |
+| Detector output at 10% of vdd, ahead of the opening clock | 0.91 ns | 0.55 to 1.04 ns | anode |
+| Collection window opens (window lead) | 2.11 ns | 1.81 to 2.45 ns | window |
+| Photon to detector output at the flip-flops | 340 ps | 284 to 479 ps | window |
+| Collection window width after trim | 602 ps | 602 to 657 ps | window |
+| Clock edge to output pin, 10% or 90% | 531 ps | 403 to 811 ps | gate_cycle |
+| Trigger fall to every anode back within 10% of vex (re-quench) | 1.31 ns | 0.90 to 1.95 ns | anode |
 
-The collection window is the range of photon arrival times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at the pixel, and each flip-flop adds its own capture offset, so the window benches find both edges of every pixel with photons. Read the outputs from 6 ns after the trigger's rising edge until the next trigger. The closing clock reaches the pixels at most about 3.6 ns after the trigger, and a photon that lands on the closing flip-flop's capture point reached the pin up to 1.30 ns after the clock at ss 0 C in the photon bench. Hold the trigger low for at least 2 ns, so that every anode is back at vex and every SPAD below breakdown before the next gate.
+The collection window is the range of photon arrival times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at the pixel, and each flip-flop adds its own capture offset, so the window benches find both edges of every pixel with photons. Read the outputs from 6 ns after the trigger's rising edge until the next trigger. The closing clock reaches the pixels at most about 3.6 ns after the trigger, and a photon that lands on the closing flip-flop's capture point reached the pin up to 1.50 ns after the clock at ss 0 C in the photon bench. Hold the trigger low for at least 2 ns, so that every anode is back at vex and every SPAD below breakdown before the next gate.
 
 ![One gate at the typical corner](gate_waveforms.png)
 
@@ -87,7 +87,7 @@ The window width follows W = A / (16 + code) + B, where A is the current-starved
 
 ![Window width after trim against supply and temperature](model_width_conditions.png)
 
-Both plots come from the model, fitted to block simulations of each corner (`make model_sweeps`), and were made before the window line's sinks were widened by 10%, which moves every code down by about four. The model agrees with the whole column within 3.3 ps at the trimmed code.
+Both plots come from the model, fitted to block simulations of each corner (`make model_sweeps`), and were made before the window line's sinks were widened by 10%, which moves every code down by about four. The model agrees with the whole column within 4.2 ps at the trimmed code.
 
 ### Production trim procedure
 
@@ -121,13 +121,13 @@ The trim_scan bench does exactly this in ngspice at 27 C and 1.8 V in each corne
 
 | Corner | Code from the procedure | Code from the window bench | Collection window at the corner with the procedure's code |
 |---|---|---|---|
-| tt 27 C 1.80 V | 17 | 17 | 593.1 to 595.2 ps |
-| ss 0 C 1.62 V | 25 | 25 | 618.9 to 621.4 ps |
-| ss 85 C 1.62 V | 25 | 25 | 649.2 to 650.3 ps |
-| ff 0 C 1.98 V | 13 | 13 | 612.0 to 614.8 ps |
-| ff 85 C 1.98 V | 13 | 13 | 622.8 to 625.2 ps |
+| tt 27 C 1.80 V | 18 | 17 | 591.1 to 591.2 ps |
+| ss 0 C 1.62 V | 25 | 26 | 631.7 to 631.9 ps |
+| ss 85 C 1.62 V | 25 | 26 | 659.3 to 661.0 ps |
+| ff 0 C 1.98 V | 13 | 13 | 629.2 to 630.2 ps |
+| ff 85 C 1.98 V | 13 | 13 | 630.2 to 631.4 ps |
 
-The window that photons see is 12 to 20 ps wider than the difference of the clock edges at codes 12 and 28, so a code trimmed on the clock edges alone would leave it wide.
+The two trims agree at the fast corners and differ by one code at the others, where both predicted widths lie within a few picoseconds of half a code step from 600 ps. The window bench places the window's excess over the clock edges from the count of early reads in steps of 4 ps. The window that photons see is 16 to 28 ps wider than the difference of the clock edges at codes 12 and 28, so a code trimmed on the clock edges alone would leave it wide.
 
 ## Photon collection against bias-edge position
 
@@ -139,34 +139,36 @@ The curve is a cliff rather than the gradual fall-off of Fig. 3 of *Effect of th
 
 ## Performance
 
-Every row of the specification and of the project's own, with its limit, its worst figure over the five corners (and over the mismatch samples where the row has them), and where the figure comes from. The figures come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit ef5bca2, 2026-12-20. Extracted means that column_core was simulated from its drawn layout with extracted capacitance, while the bias driver, lead delay, window delay and trim bias were simulated from their schematics with estimated wire loads. Width, lead and skew are those of the collection window, found with photons.
+Every row of the specification and of the project's own, with its limit, its worst figure over the five corners (and over the mismatch samples where the row has them), and where the figure comes from. The figures come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 164352d, 2026-12-21. Extracted means that column_core was simulated from its drawn layout with extracted capacitance, while the bias driver, lead delay, window delay and trim bias were simulated from their schematics with estimated wire loads. Width, lead and skew are those of the collection window, found with photons.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| anode_armed | at most 1.2 ns | 1.105 ns | ss 85 C | extracted |
+| anode_armed | at most 1.2 ns | 1.084 ns | ss 85 C | extracted |
 | photon_read | at least 16 reads | 16 | every corner | extracted |
-| window_width | 480 to 720 ps | 593.2 to 650.8 ps | tt, ss 85 C | extracted |
-| window_width_mismatch | 480 to 720 ps | 590.2 to 680.1 ps | ss_000C_1v62 sample 13, ss_085C_1v62 sample 25 | extracted |
-| lead | 1.5 to 3.3 ns | 1.838 to 2.512 ns | ff 85 C, ss 0 C | extracted |
-| skew | at most 30 ps | 2.0 ps | ss 85 C | extracted, 1 ps resolution |
-| skew_mismatch | at most 30 ps | 42.3 ps, missed | ss_000C_1v62 sample 7 | extracted |
-| core_skew (drawn core alone) | at most 30 ps | 1.7 ps (1 ps resolution) | ff_085C_1v98 | extracted |
-| power | at most 100 uW | 65.8 uW | tt | extracted |
+| window_width | 480 to 720 ps | 602.1 to 656.9 ps | tt, ss 85 C | extracted |
+| window_width_mismatch | 480 to 720 ps | 608.7 to 677.5 ps | ss_000C_1v62 sample 17, ss_085C_1v62 sample 25 | extracted |
+| lead | 1.5 to 3.3 ns | 1.807 to 2.447 ns | ff 85 C, ss 0 C | extracted |
+| skew | at most 30 ps | 3.0 ps | ff 0 C | extracted, identical pixels |
+| skew_mismatch | at most 30 ps | 26.8 ps | ss_000C_1v62 sample 12 | extracted |
+| core_skew (drawn core alone) | at most 30 ps | 2.0 ps | ff_000C_1v98 | extracted |
+| power | at most 100 uW | 66.8 uW | tt | extracted |
 | main_typical | 32 reads | 32 | tt | extracted |
 | main_corners | 32 reads | 32 | every corner | extracted |
-| model_agreement | at most 25 ps | 3.3 ps | ff 85 C | model against extracted |
-| trim_procedure | 480 to 720 ps | 593.1 to 650.3 ps | tt, ss 85 C | extracted |
+| model_agreement | at most 25 ps | 4.2 ps | ff 85 C | model against extracted |
+| trim_procedure | 480 to 720 ps | 591.1 to 661.0 ps | tt, ss 85 C | extracted |
 | model_yield (stretch) | at least 99.7% | 100% | both slow corners | model |
 | edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff 0 C | estimate from .noise, schematic timing blocks |
-| detector_low (own) | at least 0.3 ns | 0.46 ns | ss 85 C | extracted |
-| detector_low_mismatch (own) | at least 0.3 ns | 0.34 ns | ss_085C_1v62 sample 17 | extracted |
-| trim_headroom (own) | at most code 29 | 25 | both slow corners | extracted |
-| trim_headroom_mismatch (own) | at most code 29 | 27 | ss_085C_1v62 sample 6 | extracted |
+| detector_low (own) | at least 0.3 ns | 0.55 ns | ss 85 C | extracted |
+| detector_low_mismatch (own) | at least 0.3 ns | 0.40 ns | ss_085C_1v62 sample 17 | extracted |
+| trim_headroom (own) | at most code 29 | 26 | both slow corners | extracted |
+| trim_headroom_mismatch (own) | at most code 29 | 28 | ss_000C_1v62 sample 14 | extracted |
 | bounce_reads (own) | 24 reads | 24 | every corner | extracted |
-| opening_shift (own, stretch) | at most 30 ps | 16.9 ps | ff 0 C | extracted |
-| closing_shift (own, stretch) | at most 30 ps | 7.1 ps | ff 0 C | extracted |
-| dark_edge_shift (own, stretch) | at most 10 ps | 14.3 ps, missed | tt | extracted |
-| walk (own, stretch) | at most 15 ps | 46.1 ps, missed | ss 0 C | extracted |
+| opening_shift (own, stretch) | at most 30 ps | 21.9 ps | ff 0 C | extracted |
+| closing_shift (own, stretch) | at most 30 ps | 7.8 ps | ff 0 C | extracted |
+| dark_edge_shift (own, stretch) | at most 10 ps | 16.6 ps, missed | ff 0 C | extracted |
+| walk (own, stretch) | at most 15 ps | 48.3 ps, missed | ss 0 C | extracted |
+
+The skew rows measure the collection window with identical pixels (skew, 0.2 to 3.0 ps, which is the measure's resolution) and in the fixed-seed samples (skew_mismatch: 7.6 to 26.8 ps at ss 0 C and 6.3 to 21.4 ps at ss 85 C). The clock pins of the same samples spread by 9.4 ps at worst, so most of the skew under mismatch is each pixel's photon lead (see Window skew). Over the 60 slow samples the chosen codes are 25 to 28, one code or more below the top of the allowed range.
 
 ## Window skew
 
@@ -186,7 +188,7 @@ The flip-flop's slave takes the master through an inverter of its own, so the ca
 
 ## Power
 
-The column draws 65.8 uW at tt, 27 C and 1.8 V with a 1 MHz gate rate and no photons, the 9 uW of the reference current included, against the 100 uW of the specification. The largest share is the lead_delay ramp's mirror leg, 19 uA that flow continuously so that the reference node is never kicked. Each gate discharges the eight anodes through vss, 5.2 to 6.6 pC, and each detection adds 2.2 to 2.7 pC from the SPAD's excess-bias supply through vss. All eight pixels firing at once draw up to 8.6 mA.
+The column draws 66.8 uW at tt, 27 C and 1.8 V with a 1 MHz gate rate and no photons, the 9 uW of the reference current included, against the 100 uW of the specification. The largest share is the lead_delay ramp's mirror leg, 19 uA that flow continuously so that the reference node is never kicked. Each gate discharges the eight anodes through vss, 5.4 to 6.5 pC, and each detection adds 2.2 to 2.7 pC from the SPAD's excess-bias supply through vss. All eight pixels firing at once draw up to 8.5 mA.
 
 ## Supplies and package
 
@@ -196,21 +198,21 @@ The supply bench puts 1 ohm, 1 nH and 1 pF of pad capacitance on each of vdd, vs
 
 | Figure | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
 |---|---|---|---|---|---|
-| Opening shift, every pixel firing as it arms, ps | 6.6 | 0.6 | 2.5 | 16.9 | 1.3 |
-| Closing shift, every pixel firing just inside the window, ps | 4.2 | 1.3 | 3.2 | 7.1 | 4.8 |
-| Dark gate's window edges against near-ideal leads, ps | 14.3 | 9.3 | 8.7 | 12.6 | 2.0 |
+| Opening shift, every pixel firing as it arms, ps | 6.5 | 0.7 | 0.8 | 21.9 | 7.0 |
+| Closing shift, every pixel firing just inside the window, ps | 5.3 | 2.5 | 3.4 | 7.8 | 7.7 |
+| Dark gate's window edges against near-ideal leads, ps | 13.3 | 9.2 | 6.1 | 16.6 | 4.9 |
 | Reads correct in the three gates, of 24 | 24 | 24 | 24 | 24 | 24 |
-| Arming charge of the eight anodes, pC | 5.82 | 5.21 | 5.23 | 6.42 | 6.58 |
-| Peak vss pin current, dark gate, mA | 14.8 | 11.6 | 11.0 | 18.9 | 17.8 |
-| Peak vdd pin current, dark gate, mA | 3.0 | 2.1 | 2.0 | 4.3 | 4.0 |
-| Peak vss_timing pin current, dark gate, mA | 1.9 | 1.3 | 1.2 | 3.0 | 2.6 |
-| Largest excursion of vss, mV | 162 | 125 | 119 | 243 | 226 |
-| Largest excursion of vss_timing, mV | 92 | 63 | 58 | 142 | 127 |
-| Largest excursion of vss_timing against vss, mV | 155 | 123 | 116 | 211 | 191 |
-| Charge per detection, pC | 2.61 | 2.70 | 2.30 | 2.43 | 2.16 |
-| Peak avalanche current, all eight pixels, mA | 8.5 | 7.6 | 7.0 | 8.6 | 8.1 |
+| Arming charge of the eight anodes, pC | 5.97 | 5.40 | 5.43 | 6.35 | 6.51 |
+| Peak vss pin current, dark gate, mA | 14.7 | 11.8 | 11.2 | 18.9 | 18.1 |
+| Peak vdd pin current, dark gate, mA | 4.0 | 2.6 | 2.6 | 5.3 | 5.4 |
+| Peak vss_timing pin current, dark gate, mA | 1.9 | 1.3 | 1.2 | 2.9 | 2.6 |
+| Largest excursion of vss, mV | 158 | 118 | 115 | 232 | 218 |
+| Largest excursion of vss_timing, mV | 91 | 59 | 58 | 141 | 130 |
+| Largest excursion of vss_timing against vss, mV | 152 | 118 | 112 | 215 | 195 |
+| Charge per detection, pC | 2.60 | 2.73 | 2.39 | 2.40 | 2.19 |
+| Peak avalanche current, all eight pixels, mA | 8.5 | 7.7 | 7.3 | 8.5 | 8.2 |
 
-The bounce flips no stored read in any of these gates. The window edges of a dark gate still move by up to 14.3 ps against near-ideal leads, because the arming discharge rings the package leads for several nanoseconds while the lead_delay ramp runs. Keep the supply leads short and decouple vdd to vss and vdd to vss_timing on the board.
+These figures assume ideal isolation between vss and vss_timing, since the supply bench has no substrate path between them yet. The bounce flips no stored read in any of these gates. The window edges of a dark gate still move by up to 16.6 ps against near-ideal leads, because the arming discharge rings the package leads for several nanoseconds while the lead_delay ramp runs. Keep the supply leads short and decouple vdd to vss and vdd to vss_timing on the board.
 
 ## Walk with excess bias
 
@@ -218,15 +220,15 @@ The collection window moves earlier as the SPAD's excess bias rises, because the
 
 | Figure | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
 |---|---|---|---|---|---|
-| Walk of the collection window, ps per 100 mV of vex | 25.1 | 46.1 | 30.3 | 25.8 | 18.2 |
+| Walk of the collection window, ps per 100 mV of vex | 24.5 | 48.3 | 32.7 | 27.4 | 19.5 |
 
-SPADs that differ in breakdown voltage sit at excess biases that differ by the same amount, since their cathodes share one supply. A spread of breakdown voltage across the eight SPADs therefore adds skew to the collection window: a spread of 50 mV peak to peak adds about 13 ps at tt and up to 23 ps at ss 0 C, on top of the skew rows. The aim of 15 ps per 100 mV is not met (`doc/failures/pixel-walk.rst`).
+SPADs that differ in breakdown voltage sit at excess biases that differ by the same amount, since their cathodes share one supply. A spread of breakdown voltage across the eight SPADs therefore adds skew to the collection window: a spread of 50 mV peak to peak adds about 12 ps at tt and up to 24 ps at ss 0 C, on top of the skew rows. The aim of 15 ps per 100 mV is not met (`doc/failures/pixel-walk.rst`).
 
 ## Layout
 
 ![The drawn column core](column_core_layout.png)
 
-The column core measures 78.0 x 225.0 um. The eight pixels sit at a 25 um pitch, and the open and close trees run as a mirrored pair in a channel to their left, with a vss shield between them. `make doc/column_core_layout.png` renders the picture from the GDS that `make layout` writes.
+The column core measures 79.3 x 225.0 um. The eight pixels sit at a 25 um pitch, and the open and close trees run as a mirrored pair in a channel to their left, with a vss shield between them. `make doc/column_core_layout.png` renders the picture from the GDS that `make layout` writes.
 
 ## Model
 
@@ -238,13 +240,13 @@ where A and B come from lead_delay, trim_bias and window_delay simulated togethe
 
 | Figure | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
 |---|---|---|---|---|---|
-| Width error against the column at the trimmed code, ps | 3.0 | 0.6 | 1.7 | 2.8 | 3.3 |
+| Width error against the column at the trimmed code, ps | 3.3 | 0.8 | 1.5 | 1.7 | 4.2 |
 | Code, column's trim search / model's own trim | 16 / 16 | 23 / 23 | 23 / 23 | 12 / 13 | 12 / 13 |
 | Die sigma of A / of B at the corner, ps | 295 / 5.1 | 321 / 7.4 | 266 / 8.9 | 315 / 5.3 | 255 / 4.3 |
-| Pixel sigma, ps | 2.3 | 4.8 | 4.0 | 1.9 | 1.8 |
+| Pixel sigma, ps | 3.4 | 6.4 | 5.0 | 2.6 | 2.1 |
 | Yield of 10,000 drawn dies, % | 100 | 100 | 100 | 100 | 100 |
 | Edge jitter estimate, closing edge / opening edge / width, ps rms | 5.4 / 5.3 / 0.8 | 5.4 / 5.4 / 0.6 | 4.8 / 4.8 / 0.6 | 5.6 / 5.5 / 1.0 | 4.9 / 4.8 / 0.9 |
-| Window lead, model / column, ns | 2.128 / 2.127 | 2.492 / 2.492 | 2.314 / 2.312 | 1.900 / 1.901 | 1.818 / 1.818 |
+| Window lead, model / column, ns | 2.098 / 2.098 | 2.447 / 2.445 | 2.271 / 2.269 | 1.877 / 1.877 | 1.792 / 1.792 |
 
 The model describes the clock edges at the pixels, against the column's trim search on clock-edge widths, which is the window that its row compares. The collection window that photons see sits a few picoseconds wider (see Trim).
 
