@@ -62,8 +62,7 @@ def probes(pixel, extracted=True):
 def slave_presets(extracted):
     """Start every flip-flop's slave from a dark gate's read, since the operating point can leave
     a latch anywhere. A captured photon then shows as a rising output."""
-    slave = "xpix{}_xff_{}_slave" if extracted else "xpix{}.xff_{}.slave"
-    return [f".ic v(xdut.xcore.{slave.format(pixel, edge)})=1.6" for pixel in PIXELS for edge in ("open", "close")]
+    return [f".ic {probes(pixel, extracted)[f'slave_{edge}']}=1.6" for pixel in PIXELS for edge in ("open", "close")]
 
 
 def is_extracted(netlist):

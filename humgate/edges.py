@@ -20,8 +20,8 @@ def search(probe, estimates, step, resolution, probes=12, reach=None, seen=None)
     pixel alike. seen gives one earlier (time, flag) read a pixel, or None, which bounds its
     bracket from the start. The first probe is at the estimates even where an earlier read has
     settled that side, as a check, and a read that contradicts another of the same pixel by more
-    than the resolution, early after a late one, stops the search. A pixel whose edge moves by
-    less with the other pixels' photons can read both ways at one time. Returns one Bracket a
+    than the resolution, early after a late one, stops the search. Reads may disagree by less,
+    since a pixel's edge moves a little with the other pixels' photons. Returns one Bracket a
     pixel.
     """
     estimates = list(estimates)

@@ -24,7 +24,7 @@ The column core (the eight pixels, their bias and quench lines and the two clock
 
 ## Results
 
-The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 164352d on 2026-12-21, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. Both configurations end in SIGNOFF PASS, with the stretch rows dark_edge_shift and walk printed as missed. The commits after 164352d change documents, plots, the block bench `bench/blocks/pixel_sensitivity.py` and helpers of the Python tests, which pass on them. The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. Width, lead and skew are those of the collection window, found with photons at both edges of every pixel. `doc/datasheet.md` gives the same table with the typical figures and the curves.
+The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 164352d on 2026-12-21, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. Both configurations end in SIGNOFF PASS, with the stretch rows dark_edge_shift and walk printed as missed. The commits after 164352d change documents, plots, the block bench `bench/blocks/pixel_sensitivity.py`, helpers of the Python tests and the way `humgate/column.py` names the slave presets, whose deck lines are the same; the Python tests pass on them. The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. Width, lead and skew are those of the collection window, found with photons at both edges of every pixel. `doc/datasheet.md` gives the same table with the typical figures and the curves.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
