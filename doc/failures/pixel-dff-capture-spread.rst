@@ -166,12 +166,14 @@ now move it by 2.3 and 2.1 ps per sigma where they moved it by 1.8 ps. The front
 share is 4.2 ps, against 2.8 ps in the budget, and the anode threshold's LVT pull-down
 (2.4 ps) cannot grow without slowing the arming.
 
-In the 30-sample run of the pixel capture bench at ss_000C_1v62, before the buffer's PMOS
-was widened, the photon lead's sigma was 5.1 ps (opening) and 4.7 ps (closing), where it
-was 6.0 and 7.4 ps before the slave was isolated, and the capture offset's 2.6 and 2.2 ps.
-Rows photon_open_spread and photon_close_spread (4 ps) and capture_open_spread and
+In the 30-sample run of the pixel capture bench at ss_000C_1v62 with the final sizes, the
+photon lead's sigma is 5.1 ps (opening) and 4.8 ps (closing), where it was 6.0 and 7.4 ps
+before the slave was isolated, and the capture offset's 2.6 and 2.2 ps. Rows
+photon_open_spread and photon_close_spread (4 ps) and capture_open_spread and
 capture_close_spread (2 ps) of the block bench still miss, and the bench's clock path adds
-about 1.6 ps to the first two.
+about 1.6 ps to the first two. In the same samples the memory is 0.56 to 0.93 ps for the
+opening flip-flop and up to 0.70 ps for the closing one, except sample 26 at 1.54 ps, which
+misses row capture_memory_close_mismatch and stays listed in ``signoff/pending``.
 
 Whole column
 ------------
