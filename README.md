@@ -24,7 +24,7 @@ The column core (the eight pixels, their bias and quench lines and the two clock
 
 ## Results
 
-The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 164352d on 2026-12-21, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. Both configurations end in SIGNOFF PASS, with the stretch rows dark_edge_shift and walk printed as missed. The commits after 164352d change documents, plots, the block bench `bench/blocks/pixel_sensitivity.py`, helpers of the Python tests and the way `humgate/column.py` names the slave presets, whose deck lines are the same; the Python tests pass on them. The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. Width, lead and skew are those of the collection window, found with photons at both edges of every pixel. `doc/datasheet.md` gives the same table with the typical figures and the curves.
+The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 164352d on 2026-12-21, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. Both configurations end in SIGNOFF PASS, with the stretch rows dark_edge_shift and walk printed as missed. The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. Width, lead and skew are those of the collection window, found with photons at both edges of every pixel. `doc/datasheet.md` gives the same table with the typical figures and the curves.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -52,6 +52,8 @@ The figures below come from `signoff run signoff/humgate.toml` and `signoff run 
 | closing_shift (own, stretch) | at most 30 ps | 7.8 ps | ff_000C_1v98 | met, extracted core |
 | dark_edge_shift (own, stretch) | at most 10 ps | 16.6 ps | ff_000C_1v98 | missed, open |
 | walk (own, stretch) | at most 15 ps | 48.3 ps | ss_000C_1v62 | missed, open |
+
+The commits after 164352d change documents, plots, the block bench `bench/blocks/pixel_sensitivity.py`, helpers of the Python tests and the way `humgate/column.py` names the slave presets, whose deck lines are the same. The Python tests pass on them, and CI was not run on them again.
 
 The skew of the collection window under mismatch is 7.6 to 26.8 ps over the 30 samples at ss 0 C and 6.3 to 21.4 ps at ss 85 C, where the clock pins of the same runs spread by 9.4 ps at worst. It missed its row at 42.3 ps before the flip-flop stopped remembering its last read and the pixel was sized from a one-at-a-time mismatch budget (`doc/failures/pixel-dff-capture-spread.rst`, `doc/capture_budget.rst`). Four samples at ss 0 C lie over 22.5 ps, because the detector path's spread, 4.2 ps sigma, is still over its budget of 2.8 ps.
 
@@ -140,7 +142,7 @@ The collection window is the range of photon times that read 01. Its edges sit a
 
 Every column bench and the core bench start each flip-flop's slave from a dark gate's read with an `.ic`, since an operating point can leave a latch anywhere, and each dark gate that places the clock edges checks that it leaves the slaves there.
 
-Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.25 to 2.39 ns, over 1.2 ns at every corner). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it (69.8 ps at tt_027C_1v80 against 25 ps, while the other corners stay under 25 ps). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
+Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.27 to 2.42 ns, over 1.2 ns at every corner). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it (70.0 ps at tt_027C_1v80 against 25 ps, while the other corners stay under 25 ps). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
 
 `make crossed` runs the column and block benches at sixteen crossings of process, supply, temperature and passives that the specification's ranges allow, and `doc/crossed_corners.rst` records the result.
 
