@@ -480,9 +480,10 @@ schematics.
        that it leaves the slaves there.
      - Rows capture_memory_open and capture_memory_close of the pixel capture bench (1 ps at
        every corner and in 30 samples at each slow corner): 0.24 to 0.61 ps (opening) and
-       0.30 to 0.60 ps (closing) over the five corners without mismatch. In 30 samples at ss
-       0 C, 0.93 ps at worst for the opening flip-flop and 1.54 ps for the closing one in
-       sample 26, which misses its 1 ps and stays open.
+       0.30 to 0.60 ps (closing) over the five corners without mismatch. In 30 samples at
+       each slow corner, 0.93 ps at worst for the opening flip-flop, and for the closing one
+       1.54 ps (ss 0 C sample 26) and 1.59 ps (ss 85 C sample 22), which miss their 1 ps and
+       stay open.
    * - M2
      - The photon lead's own spread under mismatch (5.9 and 5.5 ps sigma at ss 0 C) leaves
        the skew row without margin over 60 samples, even with the memory gone.
@@ -492,7 +493,8 @@ schematics.
        to high-resistance poly. The front end stays at 4.2 ps, over its 2.8 ps.
      - Row skew_mismatch, met: 7.6 to 26.8 ps at ss 0 C and 6.3 to 21.4 ps at ss 85 C, with
        four samples over 22.5 ps. Rows photon_open_spread and photon_close_spread of
-       the block bench miss their 4 ps (5.1 and 4.8 ps at ss 0 C).
+       the block bench miss their 4 ps at ss 0 C (5.1 and 4.8 ps) and meet it at ss 85 C
+       (3.8 ps).
    * - M3
      - The edge search read each flip-flop 0.7 ns after its clock, while a photon within 1 to
        2 ps of the capture point leaves the master undecided for up to about 1 ns at ss 0 C,

@@ -173,7 +173,10 @@ photon_open_spread and photon_close_spread (4 ps) and capture_open_spread and
 capture_close_spread (2 ps) of the block bench still miss, and the bench's clock path adds
 about 1.6 ps to the first two. In the same samples the memory is 0.56 to 0.93 ps for the
 opening flip-flop and up to 0.70 ps for the closing one, except sample 26 at 1.54 ps, which
-misses row capture_memory_close_mismatch and stays listed in ``signoff/pending``.
+misses row capture_memory_close_mismatch and stays listed in ``signoff/pending``. At
+ss_085C_1v62 the 30 samples give a photon lead's sigma of 3.8 ps for both flip-flops, which
+meets the 4 ps, capture offsets of 2.1 and 2.0 ps, and a memory of 1.59 ps in the closing
+flip-flop of sample 22 and 0.76 ps or less elsewhere.
 
 Whole column
 ------------

@@ -184,7 +184,7 @@ Each pixel's collection window sits one photon lead ahead of its clock edges: th
 | xmin_p, xmin_n | master input gate | 1.68 and 1.26 / 0.15 | 1.18 and 0.51 / 0.99 and 0.33 |
 | xclk1n, xclk1p | first clock inverter | 0.96 and 1.89 / 0.15 | 1.18 / 1.27 |
 
-The flip-flop's slave takes the master through an inverter of its own, so the capture point does not depend on the last read: it moves by at most 0.61 ps between a slave left by a read of 1 and one left by a dark gate, over the five corners (rows capture_memory_open and capture_memory_close of the pixel capture bench). In 30 mismatch samples at ss 0 C 1.62 V it moves by at most 0.93 ps, and by 1.54 ps in one closing flip-flop. Without that inverter it moved by 13.7 ps at ss 0 C 1.62 V.
+The flip-flop's slave takes the master through an inverter of its own, so the capture point does not depend on the last read: it moves by at most 0.61 ps between a slave left by a read of 1 and one left by a dark gate, over the five corners (rows capture_memory_open and capture_memory_close of the pixel capture bench). In 30 mismatch samples at each slow corner it moves by at most 0.93 ps, except one closing flip-flop at each corner, at 1.54 and 1.59 ps. Without that inverter it moved by 13.7 ps at ss 0 C 1.62 V.
 
 ## Power
 
