@@ -102,7 +102,8 @@ wider arming PMOS put on det and det_early, and the anode threshold's LVT pull-d
 the detector inverter only with more sense capacitance, which slows the detector-low margin.
 The photon lead's budget of 4 ps (front end and flip-flop) therefore stands at 4.8 ps
 (opening) and 4.5 ps (closing), and the 30 samples of the pixel capture bench at
-ss_000C_1v62, whose clock path adds about 1.6 ps, give 5.1 and 4.8 ps. A change of the bias scheme that raises the lift over the
+ss_000C_1v62, whose clock path adds about 1.6 ps, give 5.1 and 4.8 ps. At ss_085C_1v62
+they give 3.8 ps for both flip-flops. A change of the bias scheme that raises the lift over the
 detector threshold would steepen the anode at the crossing and shrink the front end's
 terms in proportion; it changes the arming and the lift margin, and needs its own review
 before it is built.
