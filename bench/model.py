@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 from humgate import jitter, model  # noqa: E402
 from humgate.column import (PIXELS, TOP_CELL, Column, corner_from_environment, is_extracted,  # noqa: E402
                             report, run_bench)
-from humgate.measure import MeasurementError, crossing  # noqa: E402
+from humgate.measure import MeasurementError, crossing, mean  # noqa: E402
 from humgate.ngspice import Session, SimulationError, user_init_lines  # noqa: E402
 
 BENCH = os.path.dirname(os.path.abspath(__file__))
@@ -549,36 +549,34 @@ def fit_model(corner, clock):
 
 
 def run_column(corner, clock):
-    """Trim search at 27 C and 1.8 V, then a dark gate and a photon gate at the corner."""
-    clock.say("whole column: trim search, then a dark gate and a photon gate at the corner")
+    """Trim on the collection window at 27 C and 1.8 V, then every pixel's collection window at the corner."""
+    clock.say("whole column: trim on the collection window, then the collection window at the corner")
     column = Column(corner["workdir"], corner["header"], corner["netlist"])
-    code, widths, _ = column.trim("model", corner["supply"], corner["temperature"])
+    code, _, _, offsets = column.trim_collection("model")
+    column.set_conditions(corner["supply"], corner["temperature"])
+    column.set_code(code)
     window = column.locate_window("model")
+    found = column.collection_window("model", window, offsets["q_open"], offsets["q_close"])
     column.close()
-    clock.say("whole column done")
-    return code, widths, window
+    clock.say(f"whole column done, {column.transients} transients")
+    return code, window, found
 
 
-def compare(window_model, corner, code, widths, window):
-    """The model's width and lead against the whole column's, with the column's trim code."""
+def compare(window_model, corner, code, window, found):
+    """The model's width and lead against the collection window of the whole column, at the column's code."""
     supply, temperature = corner["supply"], corner["temperature"]
-    root_slope, root_offset = window_model.root_law(*model.TRIM_CONDITION)
-    for fit_code in sorted(widths):
-        print(f"model: mean width at 1.8 V and 27 C, code {fit_code}: "
-              f"model {window_model.width(*model.TRIM_CONDITION, fit_code).mean():.1f} ps "
-              f"(root to root alone {root_slope / (16 + fit_code) + root_offset:.1f} ps), "
-              f"whole column {widths[fit_code]:.1f} ps", flush=True)
-
     model_width = window_model.width(supply, temperature, code)
-    column_width = [(closing - opening) * 1e12 for opening, closing in zip(window.opening, window.closing)]
+    column_width = [(closing - opening) * 1e12 for opening, closing in zip(found.opening, found.closing)]
+    clock_width = [(closing - opening) * 1e12 for opening, closing in zip(window.opening, window.closing)]
     model_lead = window_model.position(supply, temperature) / 1e3
-    column_lead = [(opening - delay - window.trigger) * 1e9 for opening, delay in zip(window.opening, window.delays)]
+    column_lead = [(opening - found.trigger) * 1e9 for opening in found.opening]
     report("code_extracted", code)
     report("code_model", int(window_model.trim()))
     for value in model_width:
         report("width_model_ps", value)
     for value in column_width:
         report("width_extracted_ps", value)
+    report("excess_extracted_ps", mean(column_width) - mean(clock_width))
     for value in model_lead:
         report("lead_ns", value)
     for value in column_lead:
@@ -595,8 +593,8 @@ def main():
     print_parameters(window_model, corner)
 
     # compare it with the whole column
-    code, widths, window = run_column(corner, clock)
-    compare(window_model, corner, code, widths, window)
+    code, window, found = run_column(corner, clock)
+    compare(window_model, corner, code, window, found)
 
     # estimate the edge jitter at the trimmed code
     clock.say("edge jitter from .noise at each ramp's switching point, an estimate")

@@ -33,6 +33,10 @@ CLOSING_OFFSET = 28e-12
 TRIM_SUPPLY = 1.8
 TRIM_TEMPERATURE = 27.0
 
+# Codes of the trim fit on the collection window, and the span of photons that places each edge
+TRIM_FIT_CODES = (12, 28)
+TRIM_SPAN = 32e-12
+
 # Clock edges, photon-to-flip-flop delays and arming times of every pixel in gate 0
 Window = namedtuple("Window", "trigger opening closing delays armed detector_low")
 
@@ -246,6 +250,55 @@ class Column:
         self.set_conditions(supply, temperature)
         self.set_code(code)
         return code, widths, edges[code]
+
+    def trim_collection(self, label):
+        """Trim at 27 C and 1.8 V on the collection window, as the production scans do.
+
+        The trim law is fitted to the clock-edge widths at two codes, less the collection window's
+        excess over them. At the second code the eight pixels' photons are spread across each edge,
+        and the count of early reads places that edge, as the summed hits of a scan do. Returns the
+        code, its predicted width and the two edges' offsets from the clock edges less the detector
+        delay. The conditions stay at 27 C and 1.8 V and the code at the second fit code.
+        """
+        print(f"{label}: trim at {TRIM_SUPPLY} V and {TRIM_TEMPERATURE:g} C on the collection window", flush=True)
+        self.set_conditions(TRIM_SUPPLY, TRIM_TEMPERATURE)
+        first, second = TRIM_FIT_CODES
+
+        # clock edges at the first code from a dark gate
+        self.set_code(first)
+        self.schedule({})
+        self.run(gates=1, stop=DARK_STOP)
+        opening, first_closing = self.clock_edges()
+
+        # detector delays and clock edges at the second code
+        self.set_code(second)
+        photons = {(pixel, 0): opening[pixel] - DELAY_PROBE_LEAD for pixel in PIXELS}
+        self.schedule(photons)
+        self.run(gates=1, stop=DARK_STOP)
+        delays = self.detector_delays(photons)
+        _, second_closing = self.clock_edges()
+
+        # place both edges at the second code
+        offsets = {}
+        for pin, clocks, centre in (("q_open", opening, OPENING_OFFSET), ("q_close", second_closing, CLOSING_OFFSET)):
+            estimates = [clock - delay for clock, delay in zip(clocks, delays)]
+            offsets[pin], _, _ = edges.shared_offset(lambda times: self.edge_reads(times, pin, clocks), estimates,
+                                                     centre, TRIM_SPAN)
+        excess = (offsets["q_close"] - offsets["q_open"]) * 1e12
+
+        widths = {}
+        for code, closing in zip(TRIM_FIT_CODES, (first_closing, second_closing)):
+            clock_width = measure.mean(close - open_ for open_, close in zip(opening, closing)) * 1e12
+            widths[code] = clock_width + excess
+            print(f"{label}: code {code}: clock edges {clock_width:.1f} ps apart, collection window "
+                  f"{widths[code]:.1f} ps", flush=True)
+
+        slope, offset = trim.fit(first, widths[first], second, widths[second])
+        code = trim.predicted_code(slope, offset)
+        width = trim.predicted_width(slope, offset, code)
+        print(f"{label}: trim law {slope:.0f} ps / (16 + code) {offset:+.1f} ps gives code {code}, {width:.1f} ps",
+              flush=True)
+        return code, width, excess, offsets
 
     def locate_window(self, label, armed_level=None, low_share=DETECTOR_LOW_SHARE):
         """Clock edges from a dark gate, then each pixel's detector delay from a photon just before its opening.

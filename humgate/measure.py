@@ -39,6 +39,11 @@ def value_at(time, values, instant):
     return values[-1]
 
 
+def mean(values):
+    values = list(values)
+    return sum(values) / len(values)
+
+
 def spread(values):
     """Largest minus smallest of a set, the skew of a group of edges."""
     values = list(values)
