@@ -10,8 +10,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np  # noqa: E402
 
-from humgate import jitter, model  # noqa: E402
-from humgate.column import (PIXELS, TOP_CELL, Column, corner_from_environment, is_extracted,  # noqa: E402
+from humgate import edges, jitter, model  # noqa: E402
+from humgate.column import (CLOSING_OFFSET, EDGE_SETTLE, OPENING_OFFSET, PIXELS, READ_AFTER_TRIGGER,  # noqa: E402
+                            TOP_CELL, Column, corner_from_environment, is_extracted,
                             report, run_bench)
 from humgate.measure import MeasurementError, crossing, mean  # noqa: E402
 from humgate.ngspice import Session, SimulationError, user_init_lines  # noqa: E402
@@ -42,6 +43,13 @@ LINE_DELAYS = (0.15e-9, 0.30e-9)
 # A photon this long after the open root's 50% reaches the flip-flops just after the opening
 # clock, about where the whole column's own measure of the delay puts it.
 PHOTON_AFTER_OPEN = 120e-12
+
+# Each edge's capture offset, its collection edge against the clock pin less the photon-to-flip-flop
+# delay, is placed as a tester's summed scan places it: the eight pixels' photons spread over a
+# span about each pixel's estimate, then over one spacing of that span about the count's answer,
+# which gives the pixels' common offset to within a sixteenth of the span.
+CAPTURE_SPAN = 32e-12
+CAPTURE_CENTRES = {"open": OPENING_OFFSET, "close": CLOSING_OFFSET}
 
 # Levels at which a root edge is sampled for its replay at the drawn core
 EDGE_LEVELS = (0.01, 0.03, 0.06, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.94, 0.97, 0.99)
@@ -346,20 +354,33 @@ class Blocks:
     # drawn core
     @staticmethod
     def core_body(copies, photons):
-        """Drawn cores that share one pair of replayed root edges, each through its own resistors."""
-        light = "photon" if photons else "dark"
+        """Drawn cores that share one pair of replayed root edges, each through its own resistors.
+
+        With photons, pixel k of every copy is lit at photon_at{k}, and every flip-flop's slave
+        starts from a dark gate's read, since the operating point can leave a latch anywhere.
+        """
         body = [f".include {SPAD}", f".include {CORE_BENCH}",
                 "vsupply vdd 0 {vdd}",
                 "vexcess cathode_source 0 {vex}", "rexcess cathode_source cathode 10", "cexcess cathode 0 100p",
-                ".param quench_at=10n bias_at=10n photon_at=10n",
+                ".param quench_at=10n bias_at=10n",
                 "vquench quench_source 0 pwl(0 0 {quench_at} 0 {quench_at+100p} {vdd})",
-                "vbias bias_source 0 pwl(0 0 {bias_at} 0 {bias_at+100p} {vdd})",
-                "vphoton photon 0 pwl(0 0 {photon_at} 0 {photon_at+5p} 1 {photon_at+20p} 1 {photon_at+25p} 0)",
-                "vdark dark 0 0"]
+                "vbias bias_source 0 pwl(0 0 {bias_at} 0 {bias_at+100p} {vdd})"]
+        if photons:
+            lights = [f"photon{pixel}" for pixel in PIXELS]
+            for pixel in PIXELS:
+                at = f"photon_at{pixel}"
+                body += [f".param {at}=10n",
+                         f"vphoton{pixel} photon{pixel} 0 pwl(0 0 {{{at}}} 0 {{{at}+5p}} 1 {{{at}+20p}} 1 "
+                         f"{{{at}+25p}} 0)"]
+            body += [f".ic v(xbench{copy}.xcore.xpix{pixel}_xff_{edge}_slave)={{vdd}}"
+                     for copy in range(copies) for pixel in PIXELS for edge in ("open", "close")]
+        else:
+            lights = ["dark"] * len(PIXELS)
+            body.append("vdark dark 0 0")
         body += replay_source("open_root") + replay_source("close_root")
         for copy in range(copies):
-            body.append(f"xbench{copy} open_root close_root quench_source bias_source "
-                        + " ".join([light] * len(PIXELS)) + " cathode vdd 0 model_core")
+            body.append(f"xbench{copy} open_root close_root quench_source bias_source " + " ".join(lights)
+                        + " cathode vdd 0 model_core")
         return body
 
     @staticmethod
@@ -374,13 +395,58 @@ class Blocks:
                           f"v({prefix}.xcore.xpix{pixel}_xff_close_clki)"]
                 if photons:
                     saved.append(f"v({prefix}.xcore.xpix{pixel}_det)")
+                    saved += [f"v({prefix}.xcore.xpix{pixel}_{name})"
+                              for edge in ("open", "close")
+                              for name in (f"q_{edge}_int", f"xff_{edge}_master", f"xff_{edge}_slave")]
         return saved
 
-    def core_run(self, supply, temperature, shapes, opening, **parameters):
-        stop = opening + shapes["close_shape"][-1] + RUN_ON
+    def core_run(self, supply, temperature, shapes, opening, stop=None, **parameters):
+        if stop is None:
+            stop = opening + shapes["close_shape"][-1] + RUN_ON
         values = replay_values("open_root", shapes["open_shape"], opening)
         values.update(replay_values("close_root", shapes["close_shape"], opening))
         self.transient(stop, temperature, vdd=supply, **values, **parameters)
+
+    @staticmethod
+    def lit(times):
+        """Photon times of the eight pixels, one time for all or one a pixel."""
+        times = list(times) if isinstance(times, (list, tuple)) else [times] * len(PIXELS)
+        return {f"photon_at{pixel}": time for pixel, time in zip(PIXELS, times)}
+
+    def pin_edges(self, supply):
+        """Absolute times of every pixel's opening and closing clock pins in the last run of copy 0."""
+        opening = self.edge("v(xbench0.win_open)", supply)
+        closing = self.edge("v(xbench0.win_close)", supply, opening)
+        return {"open": [self.edge(f"v(xbench0.xcore.clk_open{pixel})", supply, opening) for pixel in PIXELS],
+                "close": [self.edge(f"v(xbench0.xcore.clk_close{pixel})", supply, closing) for pixel in PIXELS]}
+
+    def flops_settled(self, edge, supply):
+        """True where the master and the slave of every pixel's flip-flop on one edge end within 10% of a rail."""
+        levels = [self.session.vector(f"v(xbench0.xcore.xpix{pixel}_xff_{edge}_{node})")[-1] / supply
+                  for pixel in PIXELS for node in ("master", "slave")]
+        return all(level < 0.1 or level > 0.9 for level in levels)
+
+    def capture_offset(self, edge, supply, temperature, shapes, arming, pins, detector):
+        """Common offset of the pixels' collection edges on one clock from their pins less their detector delays.
+
+        Each read runs until EDGE_SETTLE after the last clock pin, and on to the read-out time
+        when a flip-flop has not settled there. A photon on the early side of the edge is
+        stored as 1 by the flip-flop of that edge.
+        """
+        estimates = [pin - delay for pin, delay in zip(pins, detector)]
+        readout = arming["quench_at"] - LINE_DELAYS[0] + READ_AFTER_TRIGGER
+
+        def reads(times):
+            for stop in (max(pins) + EDGE_SETTLE, readout):
+                self.core_run(supply, temperature, shapes, PHOTON_OPEN_AT, stop=stop, **arming, **self.lit(times))
+                if self.flops_settled(edge, supply):
+                    return [bool(self.session.vector(f"v(xbench0.xcore.xpix{pixel}_q_{edge}_int)")[-1] > supply / 2)
+                            for pixel in PIXELS]
+            raise MeasurementError(f"a {edge} flip-flop of the drawn core has not settled by the read-out time")
+
+        coarse, spacing, _ = edges.shared_offset(reads, estimates, CAPTURE_CENTRES[edge], CAPTURE_SPAN)
+        fine, _, _ = edges.shared_offset(reads, estimates, coarse, spacing)
+        return fine
 
     def core_delays(self, copy, supply):
         """Per pixel: open tree delay to the clock pin, and close less open tree delay to the pins and inner clocks."""
@@ -402,8 +468,10 @@ class Blocks:
         """The drawn core alone at every grid point, driven with each fit code's root edges.
 
         The higher code's edges come with armed pixels and photons, for the open tree and the
-        photon-to-flip-flop delay. The lower code's run is dark and its pixels stay quenched,
-        which moves no clock pin by more than a few hundredths of a picosecond.
+        photon-to-flip-flop delay, and the capture offsets of both edges follow at both codes
+        (the opening edge at the higher code alone, since lead_delay is not trimmed). The lower
+        code's clock-tree run is dark and its pixels stay quenched, which moves no clock pin by
+        more than a few hundredths of a picosecond.
         """
         results = {point: {} for point in grid}
         self.load("model_core_photon.sp", "window model: drawn core with photons", self.core_body(1, True),
@@ -413,14 +481,25 @@ class Blocks:
             trigger = PHOTON_OPEN_AT - by_code[-1]["lead"]
             if trigger < 0:
                 raise SimulationError(f"a lead of {by_code[-1]['lead'] * 1e9:.2f} ns does not fit the photon run")
+            arming = {"quench_at": trigger + LINE_DELAYS[0], "bias_at": trigger + LINE_DELAYS[1]}
             photon = PHOTON_OPEN_AT + PHOTON_AFTER_OPEN
-            self.core_run(supply, temperature, by_code[-1], PHOTON_OPEN_AT, quench_at=trigger + LINE_DELAYS[0],
-                          bias_at=trigger + LINE_DELAYS[1], photon_at=photon)
+            self.core_run(supply, temperature, by_code[-1], PHOTON_OPEN_AT, **arming, **self.lit(photon))
             delays = self.core_delays(0, supply)
-            results[row, column].update(
-                open_tree=delays["open_tree"], core_high=delays["pins"],
-                photon=[self.edge(f"v(xbench0.xcore.xpix{pixel}_det)", supply, photon) - photon for pixel in PIXELS])
-            self.clock.say(f"drawn core with photons at {supply:g} V and {temperature:g} C, code {model.FIT_CODES[-1]}")
+            detector = [self.edge(f"v(xbench0.xcore.xpix{pixel}_det)", supply, photon) - photon for pixel in PIXELS]
+            pins = {len(by_code) - 1: self.pin_edges(supply)}
+            for index in range(len(by_code) - 1):
+                self.core_run(supply, temperature, by_code[index], PHOTON_OPEN_AT, **arming, **self.lit(photon))
+                pins[index] = self.pin_edges(supply)
+            capture_close = [self.capture_offset("close", supply, temperature, shapes, arming, pins[index]["close"],
+                                                 detector) for index, shapes in enumerate(by_code)]
+            capture_open = self.capture_offset("open", supply, temperature, by_code[-1], arming,
+                                               pins[len(by_code) - 1]["open"], detector)
+            results[row, column].update(open_tree=delays["open_tree"], core_high=delays["pins"], photon=detector,
+                                        capture_open=capture_open, capture_close=capture_close)
+            self.clock.say(f"drawn core with photons at {supply:g} V and {temperature:g} C: capture offsets "
+                           f"{capture_open * 1e12:.1f} ps opening, "
+                           + " and ".join(f"{value * 1e12:.1f}" for value in capture_close)
+                           + " ps closing at codes " + " and ".join(str(code) for code in model.FIT_CODES))
 
         self.load("model_core_dark.sp", "window model: drawn core, dark", self.core_body(1, False),
                   self.core_saves(1, False))
@@ -498,6 +577,8 @@ def parameters_from(corner, grid, core, die, pixel_sigma, conditions):
         "lead_ps": on_grid(lambda blocks, _: blocks[-1]["lead"] * 1e12),
         "open_tree_ps": on_grid(lambda _, drawn: ps(drawn["open_tree"])),
         "photon_ps": on_grid(lambda _, drawn: ps(drawn["photon"])),
+        "capture_open_ps": on_grid(lambda _, drawn: drawn["capture_open"] * 1e12),
+        "capture_close_ps": on_grid(lambda _, drawn: ps(drawn["capture_close"])),
         "die": {"conditions": [list(condition) for condition in conditions], "copies": DIE_COPIES, "seed": DIE_SEED,
                 "covariance": np.cov(die, rowvar=False).tolist()},
         "pixel": {"conditions": [[corner["supply"], corner["temperature"]]], "copies": CORE_COPIES,

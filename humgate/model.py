@@ -1,4 +1,4 @@
-"""Window width and position model"""
+"""Collection window width and position model"""
 
 import json
 
@@ -24,6 +24,8 @@ GRID_SHAPES = {
     "lead_ps": (),
     "open_tree_ps": (PIXEL_COUNT,),
     "photon_ps": (PIXEL_COUNT,),
+    "capture_open_ps": (),
+    "capture_close_ps": (len(FIT_CODES),),
 }
 
 
@@ -83,21 +85,32 @@ def same_condition(first, second):
 
 
 class WindowModel:
-    """Window width and position of one corner's process, from its block simulations.
+    """Collection window width and position of one corner's process, from its block simulations.
 
-    The width of pixel j's collection window, in ps, at supply V, temperature T and trim
-    code c is
+    The collection window is the range of photon arrival times that read 01. The width of pixel
+    j's collection window, in ps, at supply V, temperature T and trim code c is
 
-        W_j = A / (16 + c) + B + C_j + D + P_j
+        W_j = A / (16 + c) + B + C_j + K_close - K_open + D + P_j
 
     A and B (functions of V and T) are the trim law of the root-to-root delay, from win_open
     at 50% at its tree root to win_close at 50% at its tree root, of lead_delay, trim_bias and
     window_delay simulated together at codes 8 and 24. C_j is the close tree's delay less the
     open tree's, root to pixel j's clock pins, from the drawn core driven with the blocks' own
     root edges. The closing edge's slope follows the code, so C_j has a law of its own through
-    the same codes, C_j = a_j / (16 + c) + b_j. All of these are simulated at 1.62, 1.8 and
-    1.98 V and at 0, 27 and 85 C in the corner's process and interpolated quadratically in
-    supply and in temperature through those nine points.
+    the same codes, C_j = a_j / (16 + c) + b_j.
+
+    K_open and K_close are the capture offsets of the two edges: the collection edge less the
+    clock pin's edge less the photon-to-flip-flop delay F_j, common to the pixels, from photons
+    placed across each edge in the drawn core. A flip-flop still takes a detector edge that
+    reaches it some picoseconds after its clock pin, by its clock buffers' delay less its setup
+    time, and the closing edge's offset grows with its slower clock, so the collection window
+    is wider than the clock edges. K_close follows the code through its values at codes 8 and
+    24, K_close = k_a / (16 + c) + k_b; K_open is taken at code 24, since lead_delay is not
+    trimmed.
+
+    All of these are simulated at 1.62, 1.8 and 1.98 V and at 0, 27 and 85 C in the corner's
+    process and interpolated quadratically in supply and in temperature through those nine
+    points.
 
     D = dA / (16 + c) + dB is the die's mismatch. (dA, dB) at 27 C and 1.8 V and at the
     corner's supply and temperature follow a multivariate normal whose covariance comes from
@@ -111,7 +124,7 @@ class WindowModel:
     The window lead from the trigger at the driver input to the opening of pixel j's collection
     window is
 
-        L_j = L + O_j - F_j
+        L_j = L + O_j - F_j + K_open
 
     with L the delay from the trigger pin to the open tree's root, O_j the open tree's delay to
     pixel j's clock pin and F_j the pixel's photon-to-flip-flop delay, by which the collection
@@ -199,11 +212,17 @@ class WindowModel:
         core = self.grid_value("core_ps", supply, temperature)
         return law_from_widths(core[0], core[1])
 
+    def capture_law(self, supply, temperature):
+        """k_a and k_b - K_open, the law of the collection window's excess over the clock edges."""
+        slope, offset = law_from_widths(*self.grid_value("capture_close_ps", supply, temperature))
+        return slope, offset - self.grid_value("capture_open_ps", supply, temperature)
+
     def pixel_law(self, supply, temperature):
-        """A + a_j and B + b_j, the trim law of each pixel's nominal width."""
+        """A + a_j + k_a and B + b_j + k_b - K_open, the trim law of each pixel's nominal width."""
         slope, offset = self.root_law(supply, temperature)
         core_slope, core_offset = self.core_law(supply, temperature)
-        return slope + core_slope, offset + core_offset
+        capture_slope, capture_offset = self.capture_law(supply, temperature)
+        return slope + core_slope + capture_slope, offset + core_offset + capture_offset
 
     def width(self, supply, temperature, code, die=None, pixel=None):
         """Width of each pixel in ps (last axis); die and pixel are draws of draw_dies, or None."""
@@ -221,7 +240,8 @@ class WindowModel:
     def position(self, supply, temperature):
         """Lead from the trigger to the opening of each pixel's collection window, in ps."""
         return (self.grid_value("lead_ps", supply, temperature) + self.grid_value("open_tree_ps", supply, temperature)
-                - self.grid_value("photon_ps", supply, temperature))
+                - self.grid_value("photon_ps", supply, temperature)
+                + self.grid_value("capture_open_ps", supply, temperature))
 
     def die_index(self, supply, temperature):
         for index, condition in enumerate(self.die_conditions):
@@ -239,7 +259,7 @@ class WindowModel:
         return die, pixel, errors
 
     def trim(self, die=None, pixel=None, errors=None):
-        """Code that the production procedure sets from the pixels' mean width at 27 C and 1.8 V.
+        """Code that the production procedure sets from the pixels' mean collection window width at 27 C and 1.8 V.
 
         The mean width at each fit code, with its measurement error, gives A and B, and the
         code whose predicted width is nearest 600 ps is set (the lower code on a tie).

@@ -83,8 +83,31 @@ def test_core_term_adds_its_own_law(parameters):
     assert window.width(1.8, 27.0, 12) == pytest.approx([(SLOPE + core_slope) / 28 + OFFSET + core_offset] * 8)
 
 
+def test_capture_offsets_widen_the_window_by_their_difference(parameters):
+    # 20 ps after the closing clock at code 8 and 30 ps at code 24, 5 ps after the opening clock
+    parameters["capture_open_ps"] = [[5.0] * 3] * 3
+    parameters["capture_close_ps"] = [[[20.0, 30.0]] * 3] * 3
+    window = model.WindowModel(parameters)
+    capture_slope, capture_offset = model.law_from_widths(20.0, 30.0)
+    assert window.width(1.8, 27.0, 8) == pytest.approx([SLOPE / 24 + OFFSET + 20.0 - 5.0] * 8)
+    assert window.width(1.8, 27.0, 24) == pytest.approx([SLOPE / 40 + OFFSET + 30.0 - 5.0] * 8)
+    assert window.width(1.8, 27.0, 12) == pytest.approx(
+        [(SLOPE + capture_slope) / 28 + OFFSET + capture_offset - 5.0] * 8)
+
+
+def test_trim_is_set_on_the_collection_window(parameters):
+    # a window 25 ps wider than its clock edges at every code is trimmed as a die 25 ps wider
+    parameters["capture_close_ps"] = [[[25.0, 25.0]] * 3] * 3
+    assert model.WindowModel(parameters).trim() == trim.predicted_code(SLOPE, OFFSET + 25) > 16
+
+
 def test_position_is_lead_plus_open_tree_less_photon_delay(parameters):
     assert model.WindowModel(parameters).position(1.62, 0.0) == pytest.approx([2000 + 250 - 240] * 8)
+
+
+def test_position_moves_with_the_opening_capture_offset(parameters):
+    parameters["capture_open_ps"] = [[6.0] * 3] * 3
+    assert model.WindowModel(parameters).position(1.62, 0.0) == pytest.approx([2000 + 250 - 240 + 6] * 8)
 
 
 # trim on a die
