@@ -52,7 +52,8 @@ foreach pixel 0 1 2 3 4 5 6 7
   echo "requench_ns = $&requench"
 end
 
-* least trigger-low time
+* Slowest re-quench after the trigger falls. It bounds the trigger-low time from below only: the
+* window delay's closing ramp must also reset before the next trigger (see the datasheet).
 echo "trigger_low_min_ns = $&requench_worst"
 .endc
 

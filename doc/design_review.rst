@@ -344,7 +344,8 @@ schematics.
      - The quench PMOS is 3 um (``doc/failures/pixel-requench.rst``). The anode bench holds
        the trigger high for the least allowed 8 ns and prints each pixel's re-quench time,
        and the datasheet states the least trigger-low time.
-     - ``anode.requench_ns`` and ``anode.trigger_low_min_ns`` at every corner. 0.89 to 1.92 ns, so the trigger must stay low for at least 2 ns.
+     - ``anode.requench_ns`` and ``anode.trigger_low_min_ns`` at every corner, 0.89 to 1.92 ns.
+       That is the re-quench alone; the least trigger-low time is 10 ns (M8).
    * - W4
      - The waveform bench placed its mid-window photon from the clock edges of the trim run
        at 27 C and 1.8 V, so at ss 0 C it landed about 40 ps into the window.
@@ -527,6 +528,16 @@ schematics.
      - minor
      - Not built yet. The bench is to bracket the substrate path at 10 ohm and 1 kohm.
      - ``signoff/pending`` (substrate_path).
+   * - M7
+     - Row model_agreement compared clock edges; the collection window is 17 to 28 ps wider.
+     - serious
+     - The model adds both edges' capture offsets.
+     - ``model.width_error_ps``, every corner.
+   * - M8
+     - Documents gave a 2 ns trigger-low time, omitted the cathodes' 100 pF, and called clock shifts window shifts.
+     - minor
+     - Datasheet and README corrected.
+     - Operating conditions.
 
 Figures of the review rows
 --------------------------

@@ -72,7 +72,7 @@ def source_line(folder, models):
 
 def write_csv(path, rows, source):
     with open(path, "w", newline="") as handle:
-        handle.write("# Window width of the nominal die, from the window model (humgate/model.py)\n")
+        handle.write("# Collection window width of the nominal die, from the window model (humgate/model.py)\n")
         handle.write(f"# {source}\n")
         handle.write("# code sweeps are at the corner's supply and temperature; supply and temperature sweeps use "
                      "the model's own code, trimmed at 27 C and 1.8 V\n")
@@ -102,8 +102,8 @@ def plot(rows, source, folder):
         axes.axhline(level, color="grey", linestyle="--", linewidth=0.8)
     axes.axhline(trim.TARGET_PS, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("trim code")
-    axes.set_ylabel("window width, mean of 8 pixels (ps)")
-    axes.set_title("Window width against code at each corner (model)", fontsize=10)
+    axes.set_ylabel("collection window width, mean of 8 pixels (ps)")
+    axes.set_title("Collection window width against code at each corner (model)", fontsize=10)
     axes.legend(fontsize=7)
     figure.text(0.01, 0.005, source, fontsize=5)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -129,7 +129,7 @@ def plot(rows, source, folder):
         axes[0, column].set_title(f"{name}, code {table[name, 'supply'][0][4]}", fontsize=8)
     axes[0, 0].set_ylabel("width (ps)", fontsize=8)
     axes[1, 0].set_ylabel("width (ps)", fontsize=8)
-    figure.suptitle("Window width after trim at 27 C and 1.8 V, mean of 8 pixels (model)", fontsize=10)
+    figure.suptitle("Collection window width after trim at 27 C and 1.8 V, mean of 8 pixels (model)", fontsize=10)
     figure.text(0.01, 0.005, source, fontsize=5)
     figure.tight_layout(rect=(0, 0.03, 1, 0.96))
     path = os.path.join(folder, "model_width_conditions.png")

@@ -39,7 +39,7 @@ The figures below come from `signoff run signoff/humgate.toml` and `signoff run 
 | power | at most 100 uW | 66.8 uW | tt_027C_1v80 | met, extracted core |
 | main_typical | 32 reads | 32 | tt_027C_1v80 | met, extracted core |
 | main_corners | 32 reads | 32 | every corner | met, extracted core |
-| model_agreement | at most 25 ps | 4.2 ps | ff_085C_1v98 | met, model against the extracted core |
+| model_agreement | at most 25 ps | 6.2 ps | ss_085C_1v62 | met, model against the extracted core's collection window; `signoff sim signoff/humgate.toml model --samples 0` on commit 5975822 |
 | trim_procedure | 480 to 720 ps | 591.1 to 661.0 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
 | model_yield (stretch) | at least 99.7% | 100% | both slow corners | met, model |
 | edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff_000C_1v98 | met, estimate from .noise |
@@ -48,9 +48,9 @@ The figures below come from `signoff run signoff/humgate.toml` and `signoff run 
 | trim_headroom (own) | at most code 29 | 26 | both slow corners | met, extracted core |
 | trim_headroom_mismatch (own) | at most code 29 | 28 | ss_000C_1v62 sample 14 | met, extracted core |
 | bounce_reads (own) | 24 reads | 24 | every corner | met, extracted core |
-| opening_shift (own, stretch) | at most 30 ps | 21.9 ps | ff_000C_1v98 | met, extracted core |
-| closing_shift (own, stretch) | at most 30 ps | 7.8 ps | ff_000C_1v98 | met, extracted core |
-| dark_edge_shift (own, stretch) | at most 10 ps | 16.6 ps | ff_000C_1v98 | missed, open |
+| opening_shift (own, stretch; opening clock at the pixels, not the collection window) | at most 30 ps | 21.9 ps | ff_000C_1v98 | met, extracted core |
+| closing_shift (own, stretch; closing clock at the pixels, not the collection window) | at most 30 ps | 7.8 ps | ff_000C_1v98 | met, extracted core |
+| dark_edge_shift (own, stretch; clock edges at the pixels) | at most 10 ps | 16.6 ps | ff_000C_1v98 | missed, open |
 | walk (own, stretch) | at most 15 ps | 48.3 ps | ss_000C_1v62 | missed, open |
 
 The commits after 164352d change documents, plots, the block bench `bench/blocks/pixel_sensitivity.py`, helpers of the Python tests and the way `humgate/column.py` names the slave presets, whose deck lines are the same. The Python tests pass on them, and CI was not run on them again.
@@ -87,7 +87,7 @@ Both draw the column core first (`make layout`, which writes `build/layout/colum
 
 A pixel reads 00 with no photon or with a photon after the window, 01 with a photon inside the window, and 11 with a photon between arming and the opening. Read the outputs from 6 ns after the trigger's rising edge until the next trigger.
 
-The read time rests on these figures. The closing clock reaches the pixels at most about 3.55 ns after the trigger (ss 0 C: collection window opening 2.45 ns, photon-to-flip-flop delay 0.48 ns, width 0.63 ns). A photon that lands close to the closing flip-flop's capture point leaves it metastable for a while, and the slowest of the photons that the photon bench steps to within about 0.02 ps of that point reached the pin 1.50 ns after the clock at ss 0 C. A read at 6 ns leaves about 0.95 ns beyond that, about seven of the 126 ps time constants fitted there. The fit comes from a transient of the whole column, which resolves such delays only coarsely, so treat it as an estimate. Hold the trigger low for at least 2 ns, since the slowest anode takes 1.95 ns from the trigger's fall to return within 10% of vex (ss 0 C).
+The read time rests on these figures. The closing clock reaches the pixels at most about 3.55 ns after the trigger (ss 0 C: collection window opening 2.45 ns, photon-to-flip-flop delay 0.48 ns, width 0.63 ns). A photon that lands close to the closing flip-flop's capture point leaves it metastable for a while, and the slowest of the photons that the photon bench steps to within about 0.02 ps of that point reached the pin 1.50 ns after the clock at ss 0 C. A read at 6 ns leaves about 0.95 ns beyond that, about seven of the 126 ps time constants fitted there. The fit comes from a transient of the whole column, which resolves such delays only coarsely, so treat it as an estimate. Hold the trigger low for at least 10 ns, the low time that the gate-cycle and photon benches run. The slowest anode takes 1.95 ns from the trigger's fall to return within 10% of vex (ss 0 C), but the window delay's closing ramp must also reset before the next trigger, and a low time of 2 ns misreads every pixel in the next gate at tt and at ss 0 C 1.62 V.
 
 ## Layout
 
@@ -123,7 +123,7 @@ The read time rests on these figures. The closing clock reaches the pixels at mo
 
 ## Verification
 
-Every row of the specification is judged by `signoff run signoff/humgate.toml` at five corners: typical, ss at 1.62 V and ff at 1.98 V, each at 0 C and 85 C. The benches drive the trigger through 200 ohm with 100 ps edges, feed iref from a 5 uA source with 10 Mohm, load every output with 20 fF and tie the SPAD cathodes to the corner's excess bias through 10 ohm. The photon, gate-cycle and window benches trim the column at 27 C and 1.8 V in the corner's own process first, then run at the corner's supply and temperature with that code.
+Every row of the specification is judged by `signoff run signoff/humgate.toml` at five corners: typical, ss at 1.62 V and ff at 1.98 V, each at 0 C and 85 C. The benches drive the trigger through 200 ohm with 100 ps edges, feed iref from a 5 uA source with 10 Mohm, load every output with 20 fF and tie the SPAD cathodes to the corner's excess bias through 10 ohm, with 100 pF from the cathodes to ground. The window, skew, shift and supply figures assume that capacitor. The window figures hold once the bias has settled after power-up; gates in the first microseconds after a fast supply ramp have a wider window. The photon, gate-cycle and window benches trim the column at 27 C and 1.8 V in the corner's own process first, then run at the corner's supply and temperature with that code.
 
 | Bench | Kind | Rows | What it does |
 |---|---|---|---|
@@ -132,8 +132,8 @@ Every row of the specification is judged by `signoff run signoff/humgate.toml` a
 | gate_cycle | command | main_typical, main_corners | Four gates 20 ns apart after a settling gate, each pixel seeing no photon, an early, an inside and a late photon in turn. Also the worst delay from a clock edge to an output pin |
 | window | command | window_width, window_width_mismatch, lead, skew, skew_mismatch, detector_low_mismatch, trim_headroom, trim_headroom_mismatch | Trim on the collection window at 27 C and 1.8 V, then both edges of every pixel's collection window at the corner's supply and temperature, found with photons, in one ngspice session. Widths, leads and skew are those of the collection window |
 | power | deck | power | Two 1 us gates with a 1 ns step limit between edges, power over the second plus the reference |
-| supply | command | opening_shift, closing_shift, dark_edge_shift | Five single gates, with 1 ohm, 1 nH and 1 pF on each of vdd, vss and vss_timing: a dark gate with near-ideal leads and one with the package, every pixel firing as it arms, every pixel firing just inside the collection window. Edge shifts, reads, pin currents, ground excursions, arming charge and charge per detection |
-| model | command | model_agreement, model_yield, edge_jitter | Fits the window model to block simulations at the corner (timing blocks on a grid of supply and temperature at codes 8 and 24, the drawn core driven by the blocks' root edges, fixed-seed mismatch copies of both), trims the whole column and compares widths, draws 10,000 dies for the yield, and estimates the edge jitter from .noise |
+| supply | command | opening_shift, closing_shift, dark_edge_shift | Five single gates, with 1 ohm, 1 nH and 1 pF on each of vdd, vss and vss_timing: a dark gate with near-ideal leads and one with the package, every pixel firing as it arms, every pixel firing just inside the collection window. Shifts of the clock edges at the pixels (not of the collection window), reads, pin currents, ground excursions, arming charge and charge per detection |
+| model | command | model_agreement, model_yield, edge_jitter | Fits the window model to block simulations at the corner (timing blocks on a grid of supply and temperature at codes 8 and 24, the drawn core driven by the blocks' root edges with photons placed across both edges for their capture offsets, fixed-seed mismatch copies of both), trims the whole column on the collection window, finds every pixel's collection window at the corner with photons and compares the model's width with it, draws 10,000 dies for the yield, and estimates the edge jitter from .noise |
 | trim_scan | command | trim_procedure | Scans a photon across the window at codes 12 and 28 in 60 ps steps at 27 C and 1.8 V, pixel k's photon k/8 of a step late, writes the scans in the tester's format, runs `python3 -m humgate.trim_procedure` on them, and finds the collection window at the corner with the code it returns |
 
 `signoff run signoff/column_core.toml` judges the drawn core alone: DRC in Magic and KLayout, LVS, capacitance extraction, and the row core_skew from the core bench, which drives the quench, bias and both window edges through 200 ohm into two-inverter drivers with 100 ps edges, with SPAD models on the anodes and 20 fF on each output, and finds both edges of every pixel's collection window with photons.
@@ -142,7 +142,7 @@ The collection window is the range of photon times that read 01. Its edges sit a
 
 Every column bench and the core bench start each flip-flop's slave from a dark gate's read with an `.ic`, since an operating point can leave a latch anywhere, and each dark gate that places the clock edges checks that it leaves the slaves there.
 
-Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.27 to 2.42 ns, over 1.2 ns at every corner). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it (70.0 ps at tt_027C_1v80 against 25 ps, while the other corners stay under 25 ps). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
+Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.27 to 2.42 ns, over 1.2 ns at every corner). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it: with the patch applied to a copy, the model bench read 39.5 ps at tt_027C_1v80 against 25 ps, where the column's trim chose code 22, whose bit 3 is off (`signoff sim signoff/humgate.toml model --corner tt_027C_1v80` on commit 5975822; the other corners were not run with the patch there). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
 
 `make crossed` runs the column and block benches at sixteen crossings of process, supply, temperature and passives that the specification's ranges allow, and `doc/crossed_corners.rst` records the result.
 

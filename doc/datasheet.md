@@ -51,13 +51,15 @@ The lead_delay block is a MIM ramp discharged by a mirror of the reference, and 
 | Temperature | 0 | 27 | 85 | C |
 | Gate rate | | 1 | | MHz |
 | Trigger high time | 8 | 20 | 500 | ns |
-| Trigger low time | 2 | | | ns |
+| Trigger low time | 10 | | | ns |
 | Trigger source, as benched | | 200 ohm, 100 ps edges | | |
 | Reference current iref, as benched | | 5 uA with 10 Mohm | | |
 | SPAD excess bias vex, as benched | 1.4 | 1.5 | | V |
-| Source impedance of vex for the eight cathodes, as benched | | 10 | | ohm |
+| Source of vex for the eight cathodes, as benched | | 10 ohm, with 100 pF from the cathodes to ground | | |
 | Package, as benched for the supply figures | | 1 ohm, 1 nH and 1 pF on each of vdd, vss and vss_timing | | |
 | Load on each output | | 20 | | fF |
+
+The window, skew, shift and supply figures assume the 100 pF on the cathode node. With a bare 10 ohm source, eight pixels that fire together pull vex down, and through the walk with excess bias that moves the collection window. The figures also hold only once the bias has settled after power-up: gates in the first microseconds after a fast supply ramp have a wider window.
 
 ## Gate timing
 
@@ -73,7 +75,7 @@ All times run from the 50% point of the trigger at its pin. The figures below co
 | Clock edge to output pin, 10% or 90% | 531 ps | 403 to 811 ps | gate_cycle |
 | Trigger fall to every anode back within 10% of vex (re-quench) | 1.31 ns | 0.90 to 1.95 ns | anode |
 
-The collection window is the range of photon arrival times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at the pixel, and each flip-flop adds its own capture offset, so the window benches find both edges of every pixel with photons. Read the outputs from 6 ns after the trigger's rising edge until the next trigger. The closing clock reaches the pixels at most about 3.6 ns after the trigger, and a photon that lands on the closing flip-flop's capture point reached the pin up to 1.50 ns after the clock at ss 0 C in the photon bench. Hold the trigger low for at least 2 ns, so that every anode is back at vex and every SPAD below breakdown before the next gate.
+The collection window is the range of photon arrival times that read 01. Its edges sit about one photon-to-flip-flop delay ahead of the clock edges at the pixel, and each flip-flop adds its own capture offset, so the window benches find both edges of every pixel with photons. Read the outputs from 6 ns after the trigger's rising edge until the next trigger. The closing clock reaches the pixels at most about 3.6 ns after the trigger, and a photon that lands on the closing flip-flop's capture point reached the pin up to 1.50 ns after the clock at ss 0 C in the photon bench. Hold the trigger low for at least 10 ns, the low time that the gate-cycle and photon benches run. The anodes return to vex within 1.95 ns of the trigger's fall (anode bench, ss 0 C), but that is not the whole of it: the window delay's closing ramp must also reset, or win_close is still high when the next trigger rises, the bias turns on late and the anodes arm after the opening clock. A low time of 2 ns misreads every pixel in the next gate at tt and at ss 0 C 1.62 V.
 
 ![One gate at the typical corner](gate_waveforms.png)
 
@@ -87,7 +89,7 @@ The window width follows W = A / (16 + code) + B, where A is the current-starved
 
 ![Window width after trim against supply and temperature](model_width_conditions.png)
 
-Both plots come from the model, fitted to block simulations of each corner (`make model_sweeps`), and were made before the window line's sinks were widened by 10%, which moves every code down by about four. The model agrees with the whole column within 4.2 ps at the trimmed code.
+Both plots give the collection window from the model, fitted to block simulations of each corner by `signoff sim signoff/humgate.toml model --samples 0` on commit 5975822 and drawn by `tools/model_sweeps.py` (`make model_sweeps` runs both). The model agrees with the whole column's collection window within 6.2 ps at the trimmed code.
 
 ### Production trim procedure
 
@@ -154,7 +156,7 @@ Every row of the specification and of the project's own, with its limit, its wor
 | power | at most 100 uW | 66.8 uW | tt | extracted |
 | main_typical | 32 reads | 32 | tt | extracted |
 | main_corners | 32 reads | 32 | every corner | extracted |
-| model_agreement | at most 25 ps | 4.2 ps | ff 85 C | model against extracted |
+| model_agreement | at most 25 ps | 6.2 ps | ss 85 C | model against the extracted collection window; `signoff sim signoff/humgate.toml model --samples 0` on commit 5975822 (see Model) |
 | trim_procedure | 480 to 720 ps | 591.1 to 661.0 ps | tt, ss 85 C | extracted |
 | model_yield (stretch) | at least 99.7% | 100% | both slow corners | model |
 | edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff 0 C | estimate from .noise, schematic timing blocks |
@@ -163,9 +165,9 @@ Every row of the specification and of the project's own, with its limit, its wor
 | trim_headroom (own) | at most code 29 | 26 | both slow corners | extracted |
 | trim_headroom_mismatch (own) | at most code 29 | 28 | ss_000C_1v62 sample 14 | extracted |
 | bounce_reads (own) | 24 reads | 24 | every corner | extracted |
-| opening_shift (own, stretch) | at most 30 ps | 21.9 ps | ff 0 C | extracted |
-| closing_shift (own, stretch) | at most 30 ps | 7.8 ps | ff 0 C | extracted |
-| dark_edge_shift (own, stretch) | at most 10 ps | 16.6 ps, missed | ff 0 C | extracted |
+| opening_shift (own, stretch; opening clock at the pixels, not the collection window) | at most 30 ps | 21.9 ps | ff 0 C | extracted |
+| closing_shift (own, stretch; closing clock at the pixels, not the collection window) | at most 30 ps | 7.8 ps | ff 0 C | extracted |
+| dark_edge_shift (own, stretch; clock edges at the pixels) | at most 10 ps | 16.6 ps, missed | ff 0 C | extracted |
 | walk (own, stretch) | at most 15 ps | 48.3 ps, missed | ss 0 C | extracted |
 
 The skew rows measure the collection window with identical pixels (skew, 0.2 to 3.0 ps, which is the measure's resolution) and in the fixed-seed samples (skew_mismatch: 7.6 to 26.8 ps at ss 0 C and 6.3 to 21.4 ps at ss 85 C). The clock pins of the same samples spread by 9.4 ps at worst, so most of the skew under mismatch is each pixel's photon lead (see Window skew). Over the 60 slow samples the chosen codes are 25 to 28, one code or more below the top of the allowed range.
@@ -198,9 +200,9 @@ The supply bench puts 1 ohm, 1 nH and 1 pF of pad capacitance on each of vdd, vs
 
 | Figure | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
 |---|---|---|---|---|---|
-| Opening shift, every pixel firing as it arms, ps | 6.5 | 0.7 | 0.8 | 21.9 | 7.0 |
-| Closing shift, every pixel firing just inside the window, ps | 5.3 | 2.5 | 3.4 | 7.8 | 7.7 |
-| Dark gate's window edges against near-ideal leads, ps | 13.3 | 9.2 | 6.1 | 16.6 | 4.9 |
+| Opening clock shift at the pixels (not the collection window), every pixel firing as it arms, ps | 6.5 | 0.7 | 0.8 | 21.9 | 7.0 |
+| Closing clock shift at the pixels (not the collection window), every pixel firing just inside the window, ps | 5.3 | 2.5 | 3.4 | 7.8 | 7.7 |
+| Dark gate's clock edges at the pixels against near-ideal leads, ps | 13.3 | 9.2 | 6.1 | 16.6 | 4.9 |
 | Reads correct in the three gates, of 24 | 24 | 24 | 24 | 24 | 24 |
 | Arming charge of the eight anodes, pC | 5.97 | 5.40 | 5.43 | 6.35 | 6.51 |
 | Peak vss pin current, dark gate, mA | 14.7 | 11.8 | 11.2 | 18.9 | 18.1 |
@@ -212,7 +214,7 @@ The supply bench puts 1 ohm, 1 nH and 1 pF of pad capacitance on each of vdd, vs
 | Charge per detection, pC | 2.60 | 2.73 | 2.39 | 2.40 | 2.19 |
 | Peak avalanche current, all eight pixels, mA | 8.5 | 7.7 | 7.3 | 8.5 | 8.2 |
 
-These figures assume ideal isolation between vss and vss_timing, since the supply bench has no substrate path between them yet. The bounce flips no stored read in any of these gates. The window edges of a dark gate still move by up to 16.6 ps against near-ideal leads, because the arming discharge rings the package leads for several nanoseconds while the lead_delay ramp runs. Keep the supply leads short and decouple vdd to vss and vdd to vss_timing on the board.
+These figures assume ideal isolation between vss and vss_timing, since the supply bench has no substrate path between them yet. The bounce flips no stored read in any of these gates. The clock edges of a dark gate still move by up to 16.6 ps at the pixels against near-ideal leads, because the arming discharge rings the package leads for several nanoseconds while the lead_delay ramp runs. Keep the supply leads short and decouple vdd to vss and vdd to vss_timing on the board.
 
 ## Walk with excess bias
 
@@ -232,22 +234,26 @@ The column core measures 79.3 x 225.0 um. The eight pixels sit at a 25 um pitch,
 
 ## Model
 
-`humgate/model.py` gives the window width and position of each pixel against supply, temperature, trim code and mismatch for one process corner, from parameters that the model bench fits to block simulations at that corner. The width of pixel j is
+`humgate/model.py` gives the width and position of each pixel's collection window against supply, temperature, trim code and mismatch for one process corner, from parameters that the model bench fits to block simulations at that corner. The width of pixel j is
 
-W_j = A / (16 + code) + B + C_j + D + P_j
+W_j = A / (16 + code) + B + C_j + K_close - K_open + D + P_j
 
-where A and B come from lead_delay, trim_bias and window_delay simulated together at codes 8 and 24, C_j is the difference of the close and open trees' delays from the drawn core, D is the die's mismatch and P_j the pixel's. Each term is simulated on a grid of 1.62, 1.8 and 1.98 V by 0, 27 and 85 C and interpolated quadratically between. The mismatch sigmas come from fixed-seed mismatch copies of the blocks and of the drawn core. Trim is applied as on a tester, from the mean width of the eight pixels at 27 C and 1.8 V with a measurement error of up to 5 ps.
+where A and B come from lead_delay, trim_bias and window_delay simulated together at codes 8 and 24, C_j is the difference of the close and open trees' delays from the drawn core, K_open and K_close are the capture offsets of the two edges, D is the die's mismatch and P_j the pixel's. A capture offset is how far the collection edge lies after the clock pin's edge less the photon-to-flip-flop delay: a flip-flop still takes a detector edge that reaches it some picoseconds after its clock pin, more so on the slower closing clock. The model bench places both in the drawn core with photons spread across each edge, the closing one at codes 8 and 24, whose law it follows, and the opening one at code 24, since lead_delay is not trimmed. Each term is simulated on a grid of 1.62, 1.8 and 1.98 V by 0, 27 and 85 C and interpolated quadratically between. The mismatch sigmas come from fixed-seed mismatch copies of the blocks and of the drawn core. Trim is applied as on a tester, from the mean collection window width of the eight pixels at 27 C and 1.8 V with a measurement error of up to 5 ps. The window lead of pixel j is the delay to the open tree's root and on to its clock pin, less its photon-to-flip-flop delay, plus K_open.
+
+The model bench trims the whole column on the collection window as the window bench does, finds every pixel's collection window at the corner with photons, and compares the model's width with it at the column's code. The table comes from `signoff sim signoff/humgate.toml model --samples 0` on commit 5975822, 2026-12-21.
 
 | Figure | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
 |---|---|---|---|---|---|
-| Width error against the column at the trimmed code, ps | 3.3 | 0.8 | 1.5 | 1.7 | 4.2 |
-| Code, column's trim search / model's own trim | 16 / 16 | 23 / 23 | 23 / 23 | 12 / 13 | 12 / 13 |
+| Width error against the column's collection window at its code, ps | 1.5 | 5.0 | 6.2 | 4.3 | 3.5 |
+| Code, column's trim on the collection window / model's own trim | 17 / 17 | 26 / 26 | 26 / 26 | 13 / 14 | 13 / 14 |
+| Collection window less the clock-edge difference, model / column, ps | 19.3 / 21.1 | 27.2 / 28.0 | 25.2 / 24.8 | 18.1 / 19.3 | 15.0 / 17.3 |
+| Capture offset at the corner, opening / closing at the column's code, ps | 8.5 / 27.8 | 1.0 / 28.2 | 11.0 / 36.2 | 9.0 / 27.1 | 14.0 / 29.0 |
 | Die sigma of A / of B at the corner, ps | 295 / 5.1 | 321 / 7.4 | 266 / 8.9 | 315 / 5.3 | 255 / 4.3 |
 | Pixel sigma, ps | 3.4 | 6.4 | 5.0 | 2.6 | 2.1 |
 | Yield of 10,000 drawn dies, % | 100 | 100 | 100 | 100 | 100 |
-| Edge jitter estimate, closing edge / opening edge / width, ps rms | 5.4 / 5.3 / 0.8 | 5.4 / 5.4 / 0.6 | 4.8 / 4.8 / 0.6 | 5.6 / 5.5 / 1.0 | 4.9 / 4.8 / 0.9 |
-| Window lead, model / column, ns | 2.098 / 2.098 | 2.447 / 2.445 | 2.271 / 2.269 | 1.877 / 1.877 | 1.792 / 1.792 |
+| Edge jitter estimate, closing edge / opening edge / width, ps rms | 5.4 / 5.3 / 0.8 | 5.4 / 5.4 / 0.5 | 4.8 / 4.8 / 0.5 | 5.6 / 5.5 / 0.9 | 4.9 / 4.8 / 0.9 |
+| Window lead, model / column, ns | 2.107 / 2.107 | 2.448 / 2.447 | 2.282 / 2.281 to 2.282 | 1.886 / 1.885 to 1.888 | 1.806 / 1.807 to 1.808 |
 
-The model describes the clock edges at the pixels, against the column's trim search on clock-edge widths, which is the window that its row compares. The collection window that photons see sits a few picoseconds wider (see Trim).
+The collection window that photons see is 17 to 28 ps wider than the difference of the clock edges at the pixels, and the model's capture offsets give 15 to 27 ps of it. The rest of the width error is the clock-edge part, whose trim law is fitted at codes 8 and 24.
 
 The edge jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so each ramp is held at its reader's switching point and .noise gives the current noise into it, integrated over the ramp time as a charge error, and the reader's input noise over the ramp's slew. The lead_delay ramp dominates, because it runs at only 19 uA for 1.5 ns, while the window ramps carry about 64 uA for under 0.3 ns.
