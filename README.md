@@ -78,7 +78,7 @@ Both draw the column core first (`make layout`, which writes `build/layout/colum
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V. vss returns the core, the bias driver, the arming discharge of the eight anodes in every gate and the avalanche current of every detection |
 | vss_timing | supply | Ground of lead_delay, window_delay and trim_bias and of their NMOS bodies, which carries only their own current. Bond it to a pin of its own |
-| trigger | input | A rising edge starts a gate. High for 20 ns typical, 8 ns to 500 ns allowed. The falling edge quenches every pixel again |
+| trigger | input | A rising edge starts a gate. High for 20 ns typical, 8 ns to 500 ns allowed, then low for at least 10 ns. The falling edge quenches every pixel again |
 | iref | input | 5 uA reference current sunk by the column into a diode-connected NMOS |
 | trim0..trim4 | input | Static window trim code, trim4 the most significant bit |
 | anode0..anode7 | analog | SPAD anodes |

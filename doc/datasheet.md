@@ -36,7 +36,7 @@ The lead_delay block is a MIM ramp discharged by a mirror of the reference, and 
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V. vss returns the core, the bias driver, the arming discharge of the eight anodes (5.4 to 6.5 pC a gate, up to 19 mA at the pin) and the avalanche current (2.2 to 2.7 pC a detection, up to 8.5 mA with all eight pixels firing) |
 | vss_timing | supply | Ground of the timing blocks (lead_delay, window_delay and trim_bias) and of their NMOS bodies. It carries only their own current, up to 3 mA. Bond it to a pin of its own and join it to vss on the board |
-| trigger | input | A rising edge starts a gate. High for 20 ns typical, 8 ns to 500 ns allowed. The falling edge quenches every pixel again |
+| trigger | input | A rising edge starts a gate. High for 20 ns typical, 8 ns to 500 ns allowed, then low for at least 10 ns. The falling edge quenches every pixel again |
 | iref | input | 5 uA reference current sunk by the column into a diode-connected NMOS |
 | trim0..trim4 | input | Static window trim code, trim4 the most significant bit |
 | anode0..anode7 | analog | SPAD anodes. The SPAD cathodes sit at the excess bias above breakdown |
