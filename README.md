@@ -24,7 +24,7 @@ The column core (the eight pixels, their bias and quench lines and the two clock
 
 ## Results
 
-The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 164352d on 2026-12-21, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. Both configurations end in SIGNOFF PASS, with the stretch rows dark_edge_shift and walk printed as missed. The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. Width, lead and skew are those of the collection window, found with photons at both edges of every pixel. `doc/datasheet.md` gives the same table with the typical figures and the curves.
+The figures below come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit a89162b on 2026-12-21, with column_core simulated from its extracted layout (capacitance only) and the bias driver, lead delay, window delay and trim bias from their schematics with estimated wire loads. Both configurations end in SIGNOFF PASS, with the stretch rows dark_edge_shift and walk printed as missed. The worst value is taken over the five corners and, for the mismatch rows, over 30 samples at each slow corner. Width, lead and skew are those of the collection window, found with photons at both edges of every pixel. `doc/datasheet.md` gives the same table with the typical figures and the curves.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below come from `signoff run signoff/humgate.toml` and `signoff run 
 | power | at most 100 uW | 66.8 uW | tt_027C_1v80 | met, extracted core |
 | main_typical | 32 reads | 32 | tt_027C_1v80 | met, extracted core |
 | main_corners | 32 reads | 32 | every corner | met, extracted core |
-| model_agreement | at most 25 ps | 6.2 ps | ss_085C_1v62 | met, model against the extracted core's collection window; `signoff sim signoff/humgate.toml model --samples 0` on commit 5975822 |
+| model_agreement | at most 25 ps | 6.2 ps | ss_085C_1v62 | met, model against the extracted core's collection window |
 | trim_procedure | 480 to 720 ps | 591.1 to 661.0 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
 | model_yield (stretch) | at least 99.7% | 100% | both slow corners | met, model |
 | edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff_000C_1v98 | met, estimate from .noise |
@@ -53,7 +53,7 @@ The figures below come from `signoff run signoff/humgate.toml` and `signoff run 
 | dark_edge_shift (own, stretch; clock edges at the pixels) | at most 10 ps | 16.6 ps | ff_000C_1v98 | missed, open |
 | walk (own, stretch) | at most 15 ps | 48.3 ps | ss_000C_1v62 | missed, open |
 
-The commits after 164352d change documents, plots, the block bench `bench/blocks/pixel_sensitivity.py`, helpers of the Python tests and the way `humgate/column.py` names the slave presets, whose deck lines are the same. The Python tests pass on them, and CI was not run on them again.
+The commit after a89162b changes documents and the wording of one reason in `signoff/pending` alone: it names that run as the source of these figures.
 
 The skew of the collection window under mismatch is 7.6 to 26.8 ps over the 30 samples at ss 0 C and 6.3 to 21.4 ps at ss 85 C, where the clock pins of the same runs spread by 9.4 ps at worst. It missed its row at 42.3 ps before the flip-flop stopped remembering its last read and the pixel was sized from a one-at-a-time mismatch budget (`doc/failures/pixel-dff-capture-spread.rst`, `doc/capture_budget.rst`). Four samples at ss 0 C lie over 22.5 ps, because the detector path's spread, 4.2 ps sigma, is still over its budget of 2.8 ps.
 
@@ -142,8 +142,8 @@ The collection window is the range of photon times that read 01. Its edges sit a
 
 Every column bench and the core bench start each flip-flop's slave from a dark gate's read with an `.ic`, since an operating point can leave a latch anywhere, and each dark gate that places the clock edges checks that it leaves the slaves there.
 
-Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.27 to 2.42 ns, over 1.2 ns at every corner). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it: with the patch applied to a copy, the model bench read 39.5 ps at tt_027C_1v80 against 25 ps, where the column's trim chose code 22, whose bit 3 is off (`signoff sim signoff/humgate.toml model --corner tt_027C_1v80` on commit 5975822; the other corners were not run with the patch there). `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
+Each configuration plants its faults. `tests/faults/bias_pullup_tenth.patch` draws the bias line driver's pull-up at a tenth of its width, which row anode_armed catches (1.27 to 2.42 ns, over 1.2 ns at every corner). `tests/faults/trim_leg_copied.patch` copies the trim leg of bit 3 from the line above it, at half its width, so the width no longer follows the trim law that the model fits at codes 8 and 24. Row model_agreement catches it where the column's trim lands on a code whose bit 3 is off: 39.5 ps at tt_027C_1v80 (code 22), 67.0 ps at ff_000C_1v98 and 61.7 ps at ff_085C_1v98 (code 18), against 25 ps, while the slow corners, trimmed to code 30, stay at 17.7 and 21.2 ps. `tests/faults/tree_lane_via.patch` stops the via loop of the tree lanes one stub short, which LVS of the core catches.
 
 `make crossed` runs the column and block benches at sixteen crossings of process, supply, temperature and passives that the specification's ranges allow, and `doc/crossed_corners.rst` records the result.
 
-In the CI run behind the results table, `.ci/run` took 3757 s of wall time on 8 cores, of which the spec check of `signoff/humgate.toml` took 3157 s and its two faults 415 s, and `signoff/column_core.toml` about 185 s. This is over the 30 minute aim. The window bench's 65 runs take most of it: together 1337 whole-column transients (14 to 28 a run) at 12.8 s each, 17,170 s of CPU. Each finds 16 collection-window edges to 1 ps, and 125 of its probes ran on to the read-out time because a flip-flop was still undecided 1.2 ns after its clock. The longest single runs are the trim scans (46 to 50 transients each) and the window samples, 4 to 6 minutes each.
+In the CI run behind the results table, `.ci/run` took 2817 s of wall time on 8 cores, of which the spec check of `signoff/humgate.toml` took 1786 s and its two faults 929 s, and the checks of `signoff/column_core.toml` about 110 s. This is over the 30 minute aim. The window bench's 65 runs take most of it: together 1337 whole-column transients (14 to 28 a run) at 6.6 s each, 8,798 s in all. The model bench took 460 to 503 s at each corner, 300 s of it placing the capture offsets. Each finds 16 collection-window edges to 1 ps, and 125 of its probes ran on to the read-out time because a flip-flop was still undecided 1.2 ns after its clock. The longest single runs are the trim scans (46 to 50 transients each) and the window samples, 4 to 6 minutes each.

@@ -141,7 +141,7 @@ The curve is a cliff rather than the gradual fall-off of Fig. 3 of *Effect of th
 
 ## Performance
 
-Every row of the specification and of the project's own, with its limit, its worst figure over the five corners (and over the mismatch samples where the row has them), and where the figure comes from. The figures come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit 164352d, 2026-12-21. Extracted means that column_core was simulated from its drawn layout with extracted capacitance, while the bias driver, lead delay, window delay and trim bias were simulated from their schematics with estimated wire loads. Width, lead and skew are those of the collection window, found with photons.
+Every row of the specification and of the project's own, with its limit, its worst figure over the five corners (and over the mismatch samples where the row has them), and where the figure comes from. The figures come from `signoff run signoff/humgate.toml` and `signoff run signoff/column_core.toml` in `.ci/run` on a clean clone of commit a89162b, 2026-12-21. Extracted means that column_core was simulated from its drawn layout with extracted capacitance, while the bias driver, lead delay, window delay and trim bias were simulated from their schematics with estimated wire loads. Width, lead and skew are those of the collection window, found with photons.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ Every row of the specification and of the project's own, with its limit, its wor
 | power | at most 100 uW | 66.8 uW | tt | extracted |
 | main_typical | 32 reads | 32 | tt | extracted |
 | main_corners | 32 reads | 32 | every corner | extracted |
-| model_agreement | at most 25 ps | 6.2 ps | ss 85 C | model against the extracted collection window; `signoff sim signoff/humgate.toml model --samples 0` on commit 5975822 (see Model) |
+| model_agreement | at most 25 ps | 6.2 ps | ss 85 C | model against the extracted collection window |
 | trim_procedure | 480 to 720 ps | 591.1 to 661.0 ps | tt, ss 85 C | extracted |
 | model_yield (stretch) | at least 99.7% | 100% | both slow corners | model |
 | edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff 0 C | estimate from .noise, schematic timing blocks |
@@ -240,7 +240,7 @@ W_j = A / (16 + code) + B + C_j + K_close - K_open + D + P_j
 
 where A and B come from lead_delay, trim_bias and window_delay simulated together at codes 8 and 24, C_j is the difference of the close and open trees' delays from the drawn core, K_open and K_close are the capture offsets of the two edges, D is the die's mismatch and P_j the pixel's. A capture offset is how far the collection edge lies after the clock pin's edge less the photon-to-flip-flop delay: a flip-flop still takes a detector edge that reaches it some picoseconds after its clock pin, more so on the slower closing clock. The model bench places both in the drawn core with photons spread across each edge, the closing one at codes 8 and 24, whose law it follows, and the opening one at code 24, since lead_delay is not trimmed. Each term is simulated on a grid of 1.62, 1.8 and 1.98 V by 0, 27 and 85 C and interpolated quadratically between. The mismatch sigmas come from fixed-seed mismatch copies of the blocks and of the drawn core. Trim is applied as on a tester, from the mean collection window width of the eight pixels at 27 C and 1.8 V with a measurement error of up to 5 ps. The window lead of pixel j is the delay to the open tree's root and on to its clock pin, less its photon-to-flip-flop delay, plus K_open.
 
-The model bench trims the whole column on the collection window as the window bench does, finds every pixel's collection window at the corner with photons, and compares the model's width with it at the column's code. The table comes from `signoff sim signoff/humgate.toml model --samples 0` on commit 5975822, 2026-12-21.
+The model bench trims the whole column on the collection window as the window bench does, finds every pixel's collection window at the corner with photons, and compares the model's width with it at the column's code. The table comes from `signoff sim signoff/humgate.toml model --samples 0` on commit 5975822, 2026-12-21, whose model bench is that of the sign-off run named under Performance, which printed the same figures.
 
 | Figure | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
 |---|---|---|---|---|---|
