@@ -14,7 +14,7 @@ from humgate import edges, jitter, model  # noqa: E402
 from humgate.column import (CLOSING_OFFSET, EDGE_SETTLE, OPENING_OFFSET, PIXELS, READ_AFTER_TRIGGER,  # noqa: E402
                             TOP_CELL, Column, corner_from_environment, is_extracted,
                             report, run_bench)
-from humgate.measure import MeasurementError, crossing, mean  # noqa: E402
+from humgate.measure import MeasurementError, crossing, mean, settled  # noqa: E402
 from humgate.ngspice import Session, SimulationError, user_init_lines  # noqa: E402
 
 BENCH = os.path.dirname(os.path.abspath(__file__))
@@ -413,20 +413,21 @@ class Blocks:
         times = list(times) if isinstance(times, (list, tuple)) else [times] * len(PIXELS)
         return {f"photon_at{pixel}": time for pixel, time in zip(PIXELS, times)}
 
-    def pin_edges(self, supply):
-        """Absolute times of every pixel's opening and closing clock pins in the last run of copy 0."""
-        opening = self.edge("v(xbench0.win_open)", supply)
-        closing = self.edge("v(xbench0.win_close)", supply, opening)
-        return {"open": [self.edge(f"v(xbench0.xcore.clk_open{pixel})", supply, opening) for pixel in PIXELS],
-                "close": [self.edge(f"v(xbench0.xcore.clk_close{pixel})", supply, closing) for pixel in PIXELS]}
+    def pin_edges(self, supply, copy=0):
+        """Root edges and every pixel's clock pin edges, absolute times, in the last run of one copy."""
+        prefix = f"xbench{copy}"
+        opening = self.edge(f"v({prefix}.win_open)", supply)
+        closing = self.edge(f"v({prefix}.win_close)", supply, opening)
+        return {"open_root": opening, "close_root": closing,
+                "open": [self.edge(f"v({prefix}.xcore.clk_open{pixel})", supply, opening) for pixel in PIXELS],
+                "close": [self.edge(f"v({prefix}.xcore.clk_close{pixel})", supply, closing) for pixel in PIXELS]}
 
     def flops_settled(self, edge, supply):
-        """True where the master and the slave of every pixel's flip-flop on one edge end within 10% of a rail."""
-        levels = [self.session.vector(f"v(xbench0.xcore.xpix{pixel}_xff_{edge}_{node})")[-1] / supply
-                  for pixel in PIXELS for node in ("master", "slave")]
-        return all(level < 0.1 or level > 0.9 for level in levels)
+        """True where the master and the slave of every pixel's flip-flop on one edge end near a rail."""
+        return settled([self.session.vector(f"v(xbench0.xcore.xpix{pixel}_xff_{edge}_{node})")[-1] / supply
+                        for pixel in PIXELS for node in ("master", "slave")])
 
-    def capture_offset(self, edge, supply, temperature, shapes, arming, pins, detector):
+    def capture_offset(self, edge, supply, temperature, shapes, arming, readout, pins, detector):
         """Common offset of the pixels' collection edges on one clock from their pins less their detector delays.
 
         Each read runs until EDGE_SETTLE after the last clock pin, and on to the read-out time
@@ -434,7 +435,6 @@ class Blocks:
         stored as 1 by the flip-flop of that edge.
         """
         estimates = [pin - delay for pin, delay in zip(pins, detector)]
-        readout = arming["quench_at"] - LINE_DELAYS[0] + READ_AFTER_TRIGGER
 
         def reads(times):
             for stop in (max(pins) + EDGE_SETTLE, readout):
@@ -451,12 +451,10 @@ class Blocks:
     def core_delays(self, copy, supply):
         """Per pixel: open tree delay to the clock pin, and close less open tree delay to the pins and inner clocks."""
         prefix = f"xbench{copy}"
-        opening = self.edge(f"v({prefix}.win_open)", supply)
-        closing = self.edge(f"v({prefix}.win_close)", supply, opening)
+        edges_of_copy = self.pin_edges(supply, copy)
+        opening, closing = edges_of_copy["open_root"], edges_of_copy["close_root"]
         result = {"open_tree": [], "pins": [], "clocks": []}
-        for pixel in PIXELS:
-            open_pin = self.edge(f"v({prefix}.xcore.clk_open{pixel})", supply, opening)
-            close_pin = self.edge(f"v({prefix}.xcore.clk_close{pixel})", supply, closing)
+        for pixel, open_pin, close_pin in zip(PIXELS, edges_of_copy["open"], edges_of_copy["close"]):
             open_clock = self.edge(f"v({prefix}.xcore.xpix{pixel}_xff_open_clki)", supply, opening)
             close_clock = self.edge(f"v({prefix}.xcore.xpix{pixel}_xff_close_clki)", supply, closing)
             result["open_tree"].append(open_pin - opening)
@@ -467,13 +465,12 @@ class Blocks:
     def core(self, grid):
         """The drawn core alone at every grid point, driven with each fit code's root edges.
 
-        The higher code's edges come with armed pixels and photons, for the open tree and the
-        photon-to-flip-flop delay, and the capture offsets of both edges follow at both codes
-        (the opening edge at the higher code alone, since lead_delay is not trimmed). The lower
-        code's clock-tree run is dark and its pixels stay quenched, which moves no clock pin by
-        more than a few hundredths of a picosecond.
+        At each code the pixels are armed a lead ahead of the opening and lit just after it,
+        which gives the trees' delays and, at the higher code, the photon-to-flip-flop delay.
+        The capture offsets follow: the closing edge's at both codes, the opening edge's at the
+        higher code alone, since lead_delay is not trimmed.
         """
-        results = {point: {} for point in grid}
+        results = {}
         self.load("model_core_photon.sp", "window model: drawn core with photons", self.core_body(1, True),
                   self.core_saves(1, True))
         for (row, column), by_code in sorted(grid.items()):
@@ -482,32 +479,26 @@ class Blocks:
             if trigger < 0:
                 raise SimulationError(f"a lead of {by_code[-1]['lead'] * 1e9:.2f} ns does not fit the photon run")
             arming = {"quench_at": trigger + LINE_DELAYS[0], "bias_at": trigger + LINE_DELAYS[1]}
+            readout = trigger + READ_AFTER_TRIGGER
             photon = PHOTON_OPEN_AT + PHOTON_AFTER_OPEN
-            self.core_run(supply, temperature, by_code[-1], PHOTON_OPEN_AT, **arming, **self.lit(photon))
-            delays = self.core_delays(0, supply)
+            delays, pins = [], []
+            for shapes in by_code:
+                self.core_run(supply, temperature, shapes, PHOTON_OPEN_AT, **arming, **self.lit(photon))
+                delays.append(self.core_delays(0, supply))
+                pins.append(self.pin_edges(supply))
             detector = [self.edge(f"v(xbench0.xcore.xpix{pixel}_det)", supply, photon) - photon for pixel in PIXELS]
-            pins = {len(by_code) - 1: self.pin_edges(supply)}
-            for index in range(len(by_code) - 1):
-                self.core_run(supply, temperature, by_code[index], PHOTON_OPEN_AT, **arming, **self.lit(photon))
-                pins[index] = self.pin_edges(supply)
-            capture_close = [self.capture_offset("close", supply, temperature, shapes, arming, pins[index]["close"],
-                                                 detector) for index, shapes in enumerate(by_code)]
-            capture_open = self.capture_offset("open", supply, temperature, by_code[-1], arming,
-                                               pins[len(by_code) - 1]["open"], detector)
-            results[row, column].update(open_tree=delays["open_tree"], core_high=delays["pins"], photon=detector,
-                                        capture_open=capture_open, capture_close=capture_close)
+            capture_close = [self.capture_offset("close", supply, temperature, shapes, arming, readout,
+                                                 edge_times["close"], detector)
+                             for shapes, edge_times in zip(by_code, pins)]
+            capture_open = self.capture_offset("open", supply, temperature, by_code[-1], arming, readout,
+                                               pins[-1]["open"], detector)
+            results[row, column] = {"open_tree": delays[-1]["open_tree"], "core_low": delays[0]["pins"],
+                                    "core_high": delays[-1]["pins"], "photon": detector,
+                                    "capture_open": capture_open, "capture_close": capture_close}
             self.clock.say(f"drawn core with photons at {supply:g} V and {temperature:g} C: capture offsets "
                            f"{capture_open * 1e12:.1f} ps opening, "
                            + " and ".join(f"{value * 1e12:.1f}" for value in capture_close)
                            + " ps closing at codes " + " and ".join(str(code) for code in model.FIT_CODES))
-
-        self.load("model_core_dark.sp", "window model: drawn core, dark", self.core_body(1, False),
-                  self.core_saves(1, False))
-        for (row, column), by_code in sorted(grid.items()):
-            supply, temperature = model.SUPPLIES[row], model.TEMPERATURES[column]
-            self.core_run(supply, temperature, by_code[0], DARK_OPEN_AT)
-            results[row, column]["core_low"] = self.core_delays(0, supply)["pins"]
-            self.clock.say(f"drawn core, dark, at {supply:g} V and {temperature:g} C, code {model.FIT_CODES[0]}")
         return results
 
     def pixel_spread(self, grid):

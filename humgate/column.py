@@ -361,7 +361,7 @@ class Column:
         """True where the master and the slave of every pixel's flip-flop on one edge end within 10% of a rail."""
         levels = [self.wave(probes(pixel, self.extracted)[f"{node}_{flop}"])[-1] / self.supply
                   for pixel in PIXELS for node in ("master", "slave")]
-        return all(level < 0.1 or level > 0.9 for level in levels)
+        return measure.settled(levels)
 
     def stored_reads(self):
         """Both flip-flops of every pixel at the end of the last run, read at their own outputs."""

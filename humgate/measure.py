@@ -44,6 +44,11 @@ def mean(values):
     return sum(values) / len(values)
 
 
+def settled(levels, margin=0.1):
+    """True where every level, a share of the supply, stands within the margin of a rail."""
+    return all(level < margin or level > 1 - margin for level in levels)
+
+
 def spread(values):
     """Largest minus smallest of a set, the skew of a group of edges."""
     values = list(values)
