@@ -39,7 +39,7 @@ The figures below come from `signoff run signoff/humgate.toml` and `signoff run 
 | power | at most 100 uW | 66.8 uW | tt_027C_1v80 | met, extracted core |
 | main_typical | 32 reads | 32 | tt_027C_1v80 | met, extracted core |
 | main_corners | 32 reads | 32 | every corner | met, extracted core |
-| model_agreement | at most 25 ps | 6.2 ps | ss_085C_1v62 | met, model against the extracted core's collection window |
+| model_agreement | at most 25 ps | 6.2 ps | ss_085C_1v62 | met, model against the extracted core's collection window; `signoff sim signoff/humgate.toml model --samples 0` on commit 8d4e1e6 |
 | trim_procedure | 480 to 720 ps | 591.1 to 661.0 ps | tt_027C_1v80, ss_085C_1v62 | met, extracted core |
 | model_yield (stretch) | at least 99.7% | 100% | both slow corners | met, model |
 | edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff_000C_1v98 | met, estimate from .noise |
@@ -53,7 +53,7 @@ The figures below come from `signoff run signoff/humgate.toml` and `signoff run 
 | dark_edge_shift (own, stretch; clock edges at the pixels) | at most 10 ps | 16.6 ps | ff_000C_1v98 | missed, open |
 | walk (own, stretch) | at most 15 ps | 48.3 ps | ss_000C_1v62 | missed, open |
 
-The commit after a89162b changes documents and the wording of one reason in `signoff/pending` alone: it names that run as the source of these figures.
+The commits after a89162b change documents, the wording of one reason in `signoff/pending`, and the model bench, which now takes the tree delays at both fit codes from its armed photon runs. Row model_agreement above comes from the model bench at the five corners on commit 8d4e1e6 (1.5 to 6.2 ps, as in the run on a89162b). The fault figures below are those of the run on a89162b.
 
 The skew of the collection window under mismatch is 7.6 to 26.8 ps over the 30 samples at ss 0 C and 6.3 to 21.4 ps at ss 85 C, where the clock pins of the same runs spread by 9.4 ps at worst. It missed its row at 42.3 ps before the flip-flop stopped remembering its last read and the pixel was sized from a one-at-a-time mismatch budget (`doc/failures/pixel-dff-capture-spread.rst`, `doc/capture_budget.rst`). Four samples at ss 0 C lie over 22.5 ps, because the detector path's spread, 4.2 ps sigma, is still over its budget of 2.8 ps.
 

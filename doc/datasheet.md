@@ -89,7 +89,7 @@ The window width follows W = A / (16 + code) + B, where A is the current-starved
 
 ![Window width after trim against supply and temperature](model_width_conditions.png)
 
-Both plots give the collection window from the model, fitted to block simulations of each corner by `signoff sim signoff/humgate.toml model --samples 0` on commit 5975822 and drawn by `tools/model_sweeps.py` (`make model_sweeps` runs both). The model agrees with the whole column's collection window within 6.2 ps at the trimmed code.
+Both plots give the collection window from the model, fitted to block simulations of each corner by `signoff sim signoff/humgate.toml model --samples 0` on commit 8d4e1e6 and drawn by `tools/model_sweeps.py` (`make model_sweeps` runs both). The model agrees with the whole column's collection window within 6.2 ps at the trimmed code.
 
 ### Production trim procedure
 
@@ -156,7 +156,7 @@ Every row of the specification and of the project's own, with its limit, its wor
 | power | at most 100 uW | 66.8 uW | tt | extracted |
 | main_typical | 32 reads | 32 | tt | extracted |
 | main_corners | 32 reads | 32 | every corner | extracted |
-| model_agreement | at most 25 ps | 6.2 ps | ss 85 C | model against the extracted collection window |
+| model_agreement | at most 25 ps | 6.2 ps | ss 85 C | model against the extracted collection window; `signoff sim signoff/humgate.toml model --samples 0` on commit 8d4e1e6 (see Model) |
 | trim_procedure | 480 to 720 ps | 591.1 to 661.0 ps | tt, ss 85 C | extracted |
 | model_yield (stretch) | at least 99.7% | 100% | both slow corners | model |
 | edge_jitter (stretch) | at most 10 ps | 5.6 ps | ff 0 C | estimate from .noise, schematic timing blocks |
@@ -240,11 +240,11 @@ W_j = A / (16 + code) + B + C_j + K_close - K_open + D + P_j
 
 where A and B come from lead_delay, trim_bias and window_delay simulated together at codes 8 and 24, C_j is the difference of the close and open trees' delays from the drawn core, K_open and K_close are the capture offsets of the two edges, D is the die's mismatch and P_j the pixel's. A capture offset is how far the collection edge lies after the clock pin's edge less the photon-to-flip-flop delay: a flip-flop still takes a detector edge that reaches it some picoseconds after its clock pin, more so on the slower closing clock. The model bench places both in the drawn core with photons spread across each edge, the closing one at codes 8 and 24, whose law it follows, and the opening one at code 24, since lead_delay is not trimmed. Each term is simulated on a grid of 1.62, 1.8 and 1.98 V by 0, 27 and 85 C and interpolated quadratically between. The mismatch sigmas come from fixed-seed mismatch copies of the blocks and of the drawn core. Trim is applied as on a tester, from the mean collection window width of the eight pixels at 27 C and 1.8 V with a measurement error of up to 5 ps. The window lead of pixel j is the delay to the open tree's root and on to its clock pin, less its photon-to-flip-flop delay, plus K_open.
 
-The model bench trims the whole column on the collection window as the window bench does, finds every pixel's collection window at the corner with photons, and compares the model's width with it at the column's code. The table comes from `signoff sim signoff/humgate.toml model --samples 0` on commit 5975822, 2026-12-21, whose model bench is that of the sign-off run named under Performance, which printed the same figures.
+The model bench trims the whole column on the collection window as the window bench does, finds every pixel's collection window at the corner with photons, and compares the model's width with it at the column's code. The table comes from `signoff sim signoff/humgate.toml model --samples 0` on commit 8d4e1e6, 2026-12-21.
 
 | Figure | tt 27 C 1.80 V | ss 0 C 1.62 V | ss 85 C 1.62 V | ff 0 C 1.98 V | ff 85 C 1.98 V |
 |---|---|---|---|---|---|
-| Width error against the column's collection window at its code, ps | 1.5 | 5.0 | 6.2 | 4.3 | 3.5 |
+| Width error against the column's collection window at its code, ps | 1.5 | 5.0 | 6.2 | 4.3 | 3.4 |
 | Code, column's trim on the collection window / model's own trim | 17 / 17 | 26 / 26 | 26 / 26 | 13 / 14 | 13 / 14 |
 | Collection window less the clock-edge difference, model / column, ps | 19.3 / 21.1 | 27.2 / 28.0 | 25.2 / 24.8 | 18.1 / 19.3 | 15.0 / 17.3 |
 | Capture offset at the corner, opening / closing at the column's code, ps | 8.5 / 27.8 | 1.0 / 28.2 | 11.0 / 36.2 | 9.0 / 27.1 | 14.0 / 29.0 |
